@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name
+the run that showed them; all are schematic simulations.
+
+Tank resistance above the plan
+------------------------------
+
+At a 5.5 mA head the amplitude came out near 0.9 V at every code at tt, and every off
+varactor peaked at 1.72 to 1.80 V against the kit's 1.6 V. The plan assumed a tank
+resistance of 155 to 205 ohm; the bank's real loss is lower, so the tank is about 240 to
+300 ohm and the pair is voltage-limited at that current. The head was cut to 55 units of
+50 uA (2.75 mA at tt), which gives about 0.5 V at tt. Found in the core's scratch bank
+runs at tt with an ideal head current.
+
+Off varactor carrying most of the swing
+---------------------------------------
+
+With the coupling capacitors equal to the varactor's on capacitance, an off varactor
+took 0.89 of the differential swing, because the coupling capacitors dwarf its off
+capacitance. The coupling capacitors are now about a fifth of the on capacitance and the
+varactor is wide and long (72 um by 2 um), so its gate-to-bulk and junction capacitance
+take part of the swing. The share is now about 0.65, which is still not enough at the
+fast corner (see the pending list).
+
+Code 15 close to its target
+---------------------------
+
+With 254 fF coupling capacitors and a 56 um varactor, code 15 ran at 2.26 GHz at tt
+against the 2.28 GHz target, leaving no room for the corners. Moving to 294 fF and 72 um
+gives 2.13 GHz.
+
+Head enable kicking the mirror gate
+-----------------------------------
+
+At enable the head's drain jumped to 1.01 V and kicked hbias by 28 mV, because a PMOS
+steering switch turns on late as its gate falls and off early as it rises, so both
+switches were briefly off. The CT-side gates are now pulled down hard and the dump-side
+gates rise slowly, so the drain always has a path. The drain stays within 0.73 to
+0.82 V and the kick is 3.4 mV at slow.
+
+Sensor switch gate driven from an inverter
+------------------------------------------
+
+The sensor switch's gate swung from 0.74 to 1.54 V through its gate-to-channel
+capacitance, because a small inverter cannot hold a 120 um gate at 2.8 GHz. It also added
+262 uS of loss to the tank. The gate is now fed through rhigh and held by a 180 fF
+capacitor, so it follows about half of the channel swing.
+
+Sensor switch resistance at the slow corner
+-------------------------------------------
+
+With its channel biased at VDD/6 the switch exceeded 20 ohm over part of the swing at
+slow. A wider switch (120 um) and a bias of VDD/11 fixed it.
+
+Sensor path cut off after enable
+--------------------------------
+
+The tank common mode steps by about 0.5 V at enable, and the 10 pF coupling capacitor
+carried the step onto the switch channel. With 100 kohm holds the channel took about a
+microsecond to return, and the switch stayed off meanwhile. The holds are now 2 kohm from
+a low-impedance divider, which restores the channel in about 25 ns at tt at the cost of
+about 1% of the amplitude.

@@ -1,0 +1,24 @@
+.include tultank_core.sp
+.include tultank_div8.sp
+
+* tultank top level
+* SENSN is bonded to the TANKN net, so the electrode's far side is tankn here.
+.subckt tultank vdd vss tankp tankn ct sensp iref en test code0 code1 code2 code3 scode0 scode1 scode2 scode3 divout
+
+* BIAS AND HEAD
+xbias iref hbias nbias vdd vss tultank_bias
+xhead ct hbias msb en vdd vss tultank_head
+
+* TANK
+xcore tankp tankn code0 code1 code2 code3 scode0 scode1 scode2 scode3 test msb vdd vss tultank_core
+xsense tankp tankn sensp test vdd vss tultank_sense
+
+* COUNTING OUTPUT
+xdiv tankp tankn divp divn nbias en vdd vss tultank_div8
+xc2c divp divn divout nbias en vdd vss tultank_c2c
+
+* WIRE LOAD ESTIMATES
+cwirep tankp vss 40f   ; estimate: tank routing to the sense block and divider
+cwiren tankn vss 40f   ; estimate: tank routing to the sense block and divider
+cwirect ct vss 100f    ; estimate: head to centre-tap pad
+.ends tultank

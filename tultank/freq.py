@@ -1,0 +1,311 @@
+"""Frequency, amplitude and start-up figures from the waveforms that the benches write.
+
+A bench deck writes each run with ngspice's wrdata (wr_singlescale, wr_vecnames) into its
+run folder, and `python3 -m tultank.freq BENCH` turns those files into figures, printed
+as `name = value` lines. Anything short, garbled or out of order stops it with an error.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    """A waveform that cannot give a trustworthy figure."""
+
+
+# READING
+
+MIN_POINTS = 50
+
+
+def read(path, needed=()):
+    """Columns of a wrdata file by vector name, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}: no header starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(words)} values for {len(names)} columns (truncated?)")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < MIN_POINTS:
+        raise WaveformError(f"{path}: {len(rows)} points, fewer than {MIN_POINTS}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not increase monotonically")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise WaveformError(f"{path}: missing {', '.join(missing)}")
+    return columns
+
+
+# CROSSINGS AND FREQUENCY
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Interpolated times at which value passes level on the given edge."""
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge is rise or fall, not {edge}")
+    v0, v1 = value[index] - level, value[index + 1] - level
+    return time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0)
+
+
+def frequency(time, value, cycles=10, level=0.0, edge="rise", since=None):
+    """Mean frequency over the last `cycles` periods (after `since`, if given)."""
+    edges = crossings(time, value, level, edge)
+    if since is not None:
+        edges = edges[edges >= since]
+    if len(edges) < cycles + 1:
+        raise WaveformError(f"{len(edges)} {edge} crossings, fewer than the {cycles + 1} needed")
+    edges = edges[-(cycles + 1):]
+    return cycles / (edges[-1] - edges[0])
+
+
+def amplitude(time, value, cycles=10, edge="rise"):
+    """Peak amplitude, half the peak-to-peak value over the last `cycles` periods."""
+    edges = crossings(time, value, 0.0, edge)
+    if len(edges) < cycles + 1:
+        raise WaveformError(f"{len(edges)} crossings, fewer than the {cycles + 1} needed for an amplitude")
+    window = time >= edges[-(cycles + 1)]
+    return (value[window].max() - value[window].min()) / 2
+
+
+def envelope(time, value):
+    """Peak of |value| in each period, with the period's end time."""
+    edges = crossings(time, value)
+    if len(edges) < 3:
+        raise WaveformError(f"{len(edges)} crossings, too few for an envelope")
+    ends, peaks = [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        window = (time >= start) & (time <= end)
+        if window.any():
+            ends.append(end)
+            peaks.append(np.abs(value[window]).max())
+    return np.array(ends), np.array(peaks)
+
+
+def settle_time(time, value, start, share=0.9, cycles=10):
+    """Time from start until the envelope first reaches share of the final amplitude."""
+    final = amplitude(time, value, cycles)
+    ends, peaks = envelope(time, value)
+    reached = np.nonzero((peaks >= share * final) & (ends >= start))[0]
+    if len(reached) == 0:
+        raise WaveformError("the envelope never reaches its final amplitude")
+    index = reached[0]
+    if index == 0:
+        return ends[0] - start
+    # interpolate between the last period below and the first at or above
+    t0, t1, p0, p1 = ends[index - 1], ends[index], peaks[index - 1], peaks[index]
+    return t0 + (t1 - t0) * (share * final - p0) / (p1 - p0) - start
+
+
+# STEPS OF THE BANK
+
+def capacitance_steps(frequencies):
+    """Step DNL in LSB of the capacitance inferred from 1/f^2, one value a step."""
+    inverse = 1.0 / np.asarray(frequencies, dtype=float) ** 2
+    if len(inverse) < 3:
+        raise WaveformError("fewer than three codes")
+    lsb = (inverse[-1] - inverse[0]) / (len(inverse) - 1)
+    if lsb <= 0:
+        raise WaveformError("the frequency does not fall from the first code to the last")
+    return np.diff(inverse) / lsb - 1.0
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def step_dnl(f_low, f_before, f_after, f_high, codes=15):
+    """DNL of one step, with the LSB from the two end codes of the same sample."""
+    lsb = (f_high ** -2 - f_low ** -2) / codes
+    if lsb <= 0:
+        raise WaveformError("the end codes are in the wrong order")
+    return (f_after ** -2 - f_before ** -2) / lsb - 1.0
+
+
+# BENCHES
+
+TANKP, TANKN, DIVOUT = "v(tankp)", "v(tankn)", "v(divout)"
+GATE_NET = re.compile(r"(v\(.*)\.g(\d+)\)")
+
+
+class Run:
+    """One transient of a bench, as its deck wrote it."""
+
+    def __init__(self, folder, name, needed=(TANKP, TANKN)):
+        self.name = name
+        self.columns = read(Path(folder) / f"{name}.txt", needed)
+        self.time = self.columns["time"]
+        self.tank = self.columns[TANKP] - self.columns[TANKN]
+
+    def frequency(self, cycles=20):
+        return frequency(self.time, self.tank, cycles)
+
+    def amplitude(self, cycles=20):
+        return amplitude(self.time, self.tank, cycles)
+
+    def ratio(self, vdd):
+        """Tank frequency over DIVOUT's, both over the same stretch of the last DIVOUT periods."""
+        divout = self.columns[DIVOUT]
+        if divout.max() < 0.9 * vdd or divout.min() > 0.1 * vdd:
+            raise WaveformError(f"{self.name}: DIVOUT does not swing rail to rail")
+        edges = crossings(self.time, divout, vdd / 2)
+        if len(edges) < 5:
+            raise WaveformError(f"{self.name}: {len(edges)} DIVOUT edges, fewer than 5")
+        edges = edges[-5:]
+        f_divout = (len(edges) - 1) / (edges[-1] - edges[0])
+        tank_edges = crossings(self.time, self.tank)
+        inside = tank_edges[(tank_edges >= edges[0]) & (tank_edges <= edges[-1])]
+        if len(inside) < 9:
+            raise WaveformError(f"{self.name}: too few tank periods beside DIVOUT")
+        f_tank = (len(inside) - 1) / (inside[-1] - inside[0])
+        return f_tank / f_divout
+
+    def varactor_peak(self):
+        """Largest |gate - channel| over every varactor net pair that the deck saved."""
+        peak = None
+        for name in self.columns:
+            gate = GATE_NET.fullmatch(name)
+            if gate:
+                channel = f"{gate.group(1)}.s{gate.group(2)})"
+                if channel not in self.columns:
+                    raise WaveformError(f"{self.name}: {name} saved without {channel}")
+                value = np.abs(self.columns[name] - self.columns[channel]).max()
+                peak = value if peak is None else max(peak, value)
+        if peak is None:
+            raise WaveformError(f"{self.name}: no varactor nets saved")
+        return peak
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise WaveformError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def bank(folder, vdd):
+    runs = [Run(folder, f"bank_c{code}", (TANKP, TANKN, DIVOUT)) for code in range(16)]
+    open_code = Run(folder, "bank_open", (TANKP, TANKN, DIVOUT))
+    frequencies = [run.frequency() for run in runs]
+    for code, value in enumerate(frequencies):
+        show(f"f_c{code}_ghz", value / 1e9)
+    show("f_code0_ghz", frequencies[0] / 1e9)
+    show("f_code15_ghz", frequencies[15] / 1e9)
+    show("f_open_ghz", open_code.frequency() / 1e9)
+    show("dnl_worst_lsb", abs(worst(capacitance_steps(frequencies))))
+    amplitudes = [run.amplitude() for run in runs]
+    show("amp_min_mv", 1e3 * min(amplitudes))
+    show("amp_max_mv", 1e3 * max(amplitudes))
+    show("varactor_peak_v", max(run.varactor_peak() for run in runs))
+    ratios = [run.ratio(vdd) for run in runs + [open_code]]
+    show("ratio_min", min(ratios))
+    show("ratio_max", max(ratios))
+
+
+def step78(folder, vdd):
+    f = {code: Run(folder, f"step_c{code}").frequency() for code in (0, 7, 8, 15)}
+    show("dnl_lsb", step_dnl(f[0], f[7], f[8], f[15]))
+
+
+def sense(folder, vdd):
+    low, high = Run(folder, "sense_100f"), Run(folder, "sense_200f")
+    show("shift_mhz", (low.frequency() - high.frequency()) / 1e6)
+    reference = Run(folder, "sense_ref")
+    show("f_reference_ghz", reference.frequency() / 1e9)
+    normal = read(Path(folder) / "sense_code0.txt", ("v(xdut.xsense.refa)", "v(xdut.xsense.refb)"))
+    show("ref_channel_min_v", min(normal["v(xdut.xsense.refa)"].min(), normal["v(xdut.xsense.refb)"].min()))
+
+
+def head_settle_time(folder, name, start):
+    """Time from start until the head current into CT first reaches 90% of its final value."""
+    head = read(Path(folder) / f"{name}.txt", ("i(vct)",))
+    current = -head["i(vct)"]
+    final = current[-1]
+    if final <= 0:
+        raise WaveformError(f"{name}: no head current into CT")
+    reached = np.nonzero((current >= 0.9 * final) & (head["time"] >= start))[0]
+    if len(reached) == 0:
+        raise WaveformError(f"{name}: the head current never reaches 90%")
+    return head["time"][reached[0]] - start
+
+
+def startup(folder, vdd, enable=1e-9):
+    times, heads, peaks = [], [], []
+    for case in ("c0_100f", "c0_200f", "c15_100f", "c15_200f"):
+        run = Run(folder, f"start_{case}")
+        times.append(settle_time(run.time, run.tank, enable))
+        heads.append(head_settle_time(folder, f"start_head_{case}", enable))
+        peaks.append(run.varactor_peak())
+    show("t90_ns", max(times) * 1e9)
+    show("head_t90_ns", max(heads) * 1e9)
+    show("varactor_peak_v", max(peaks))
+
+
+def tran(folder, vdd):
+    run = Run(folder, "tran", (TANKP, TANKN, DIVOUT, "i(vsupply)"))
+    show("f_ghz", run.frequency() / 1e9)
+    show("amp_mv", run.amplitude() * 1e3)
+    show("ratio", run.ratio(vdd))
+    edges = crossings(run.time, run.columns[DIVOUT], vdd / 2)
+    if len(edges) < 5:
+        raise WaveformError("too few DIVOUT periods for the supply current")
+    window = (run.time >= edges[-5]) & (run.time <= edges[-1])
+    current = -np.trapezoid(run.columns["i(vsupply)"][window], run.time[window]) / (edges[-1] - edges[-5])
+    show("current_ma", current * 1e3)
+    show("power_mw", current * vdd * 1e3)
+
+
+def drift(folder, vdd):
+    cold, hot = Run(folder, "drift_cold").frequency(), Run(folder, "drift_hot").frequency()
+    show("f_cold_ghz", cold / 1e9)
+    show("f_hot_ghz", hot / 1e9)
+    show("drift_pct", 100 * abs(hot - cold) / ((hot + cold) / 2))
+
+
+BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tultank.freq", description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not math.isfinite(args.vdd):
+        parser.error("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        BENCHES[args.bench](args.dir, args.vdd)
+    except WaveformError as error:
+        print(f"tultank.freq: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
