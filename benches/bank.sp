@@ -14,7 +14,7 @@ while code < 16
   alterparam code = $&code
   reset
   save v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
-  tran 2p 42n 22n 2p
+  tran 2p 60n 36n 2p
   wrdata bank_c{$&code}.txt v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
   destroy all
   let code = code + 1
@@ -25,7 +25,7 @@ alterparam code = 0
 alterparam csens = 0
 reset
 save v(tankp) v(tankn) v(divout)
-tran 2p 42n 22n 2p
+tran 2p 60n 36n 2p
 wrdata bank_open.txt v(tankp) v(tankn) v(divout)
 .endc
 .end

@@ -4,8 +4,8 @@
 xloadp vdd qp vss rppd w=1u l={load}                     ; 1.66 kohm at 6.2u, 0.5 V swing at 300 uA
 xloadn vdd qn vss rppd w=1u l={load*1.02}
 
-* The qn load is 2% long on purpose. A noiseless simulation would otherwise
-* hold every stage at its balanced point; mismatch and noise do this in silicon.
+* The qn load is 2% long to give every stage a defined way out of its balanced
+* state at enable. Without it an ideal, noiseless stage can stay balanced.
 
 * TRACK PAIR
 xtrackp qn dp track vss sg13_lv_nmos w=8u l=0.13u        ; low overdrive, so 0.3 V of input switches it fully

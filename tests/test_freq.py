@@ -153,3 +153,11 @@ def test_command_fails_on_a_truncated_run(tmp_path, capsys):
     shutil.copy(CASES / "truncated.txt", tmp_path / "tran.txt")
     assert freq.main(["tran", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "truncated" in capsys.readouterr().err
+
+
+def test_divider_ratio_of_a_divide_by_four():
+    run = freq.Run(CASES, "sine_2g5")
+    phase = 2 * np.pi * 2.5e9 * run.time
+    run.columns["v(divout)"] = np.where(np.sin(phase / 4) >= 0, 1.2, 0.0)
+    # the square edges fall between samples, so allow 2.5 ps at each end of 6.4 ns
+    assert run.ratio(1.2) == pytest.approx(4.0, abs=5e-3)

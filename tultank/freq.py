@@ -170,22 +170,21 @@ class Run:
     def amplitude(self, cycles=20):
         return amplitude(self.time, self.tank, cycles)
 
-    def ratio(self, vdd):
-        """Tank frequency over DIVOUT's, both over the same stretch of the last DIVOUT periods."""
+    def ratio(self, vdd, periods=4):
+        """Tank cycles per DIVOUT period over the last DIVOUT periods, from the tank's phase at each end."""
         divout = self.columns[DIVOUT]
         if divout.max() < 0.9 * vdd or divout.min() > 0.1 * vdd:
             raise WaveformError(f"{self.name}: DIVOUT does not swing rail to rail")
-        edges = crossings(self.time, divout, vdd / 2)
-        if len(edges) < 5:
-            raise WaveformError(f"{self.name}: {len(edges)} DIVOUT edges, fewer than 5")
-        edges = edges[-5:]
-        f_divout = (len(edges) - 1) / (edges[-1] - edges[0])
         tank_edges = crossings(self.time, self.tank)
-        inside = tank_edges[(tank_edges >= edges[0]) & (tank_edges <= edges[-1])]
-        if len(inside) < 9:
-            raise WaveformError(f"{self.name}: too few tank periods beside DIVOUT")
-        f_tank = (len(inside) - 1) / (inside[-1] - inside[0])
-        return f_tank / f_divout
+        if len(tank_edges) < 2:
+            raise WaveformError(f"{self.name}: the tank does not run")
+        edges = crossings(self.time, divout, vdd / 2)
+        edges = edges[(edges >= tank_edges[0]) & (edges <= tank_edges[-1])]
+        if len(edges) < periods + 1:
+            raise WaveformError(f"{self.name}: {len(edges)} DIVOUT edges beside the tank, fewer than {periods + 1}")
+        first, last = edges[-(periods + 1)], edges[-1]
+        phase = np.interp([first, last], tank_edges, np.arange(len(tank_edges)))
+        return (phase[1] - phase[0]) / periods
 
     def varactor_peak(self):
         """Largest |gate - channel| over every varactor net pair that the deck saved."""

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had only the
+specification and the plan and worked concrete cases through it by hand. The first
+review found R1 to R8 and the plan was fixed before any circuit was drawn. The second
+review found S1 to S5; each was then checked by the shortest simulation that could show
+it. The table keeps the failing case, its severity, the fix and the run that covers it.
+Figures are from the schematic; the runs are named by their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The amplitude formula was twice too high, so the planned head gave about 280 mV at
+       the slow corner, code 15.
+     - serious
+     - Amplitude taken as (2/pi) I R. The real tank resistance came out higher than the
+       plan's, so the head is now 55 units of 50 uA (2.75 mA at tt), not 5.5 mA.
+     - bank.amp_min_mv at every corner; tran.power_mw at tt
+   * - R2
+     - Two 30 ohm switches and the electrode's 10 ohm made a 100 fF step act as 67 fF,
+       so the shift fell below 45 MHz.
+     - serious
+     - SENSN is the TANKN net and a single switch sits on SENSP (see S3 for how).
+     - sense.shift_mhz at every corner
+   * - R3
+     - One fixed count window cannot judge uniform capacitance steps, because the count
+       step moves as f^3.
+     - serious
+     - The sequencer keeps all 16 counts and judges 1/N^2 steps against their mean.
+       The sequencer is not built yet.
+     - testmode bench (not built; on the pending list)
+   * - R4
+     - Enabling the head at its source kicks its filtered gate, and the gate recovers
+       only after more than 100 ns.
+     - serious
+     - The head and its mirror stay on, EN steers the current between CT and a dump,
+       and an always-on switch in the mirror's reference leg matches the steering switch.
+     - startup.t90_ns and startup.head_t90_ns at every corner
+   * - R5
+     - The start-up time constant was taken as C/(gm/2 - G) instead of 2C/(gm/2 - G).
+     - minor
+     - Start-up judged from simulation only.
+     - startup.t90_ns at every corner
+   * - R6
+     - An off varactor holds VDD and carries most of the swing, so at the fast corner it
+       passes the kit's 1.6 V.
+     - serious
+     - Head levelled by the code's MSB. This does not hold at the fast corner (see S1).
+     - bank.varactor_peak_v and startup.varactor_peak_v, project rows at 1.6 V
+   * - R7
+     - The off reference switch's channel, held at VSS, follows the tank below VSS and
+       conducts on the peaks.
+     - minor
+     - The channel is held at VDD/2 when the reference is out and at VSS when it is in.
+     - sense.ref_channel_min_v, a project row at -0.3 V
+   * - R8
+     - The code-0 budget summed above its own ceiling.
+     - minor
+     - Budget capped; code 0 is judged from simulation.
+     - bank.f_code0_ghz at the slow corner
+   * - S1
+     - At the fast corner, code 8 drives an off varactor to about 1.7 V, and levelling by
+       the MSB cannot prevent it. With the off varactor carrying about 0.63 of the swing,
+       1.6 V at 1.32 V leaves room for only 0.44 V of amplitude, against the 0.40 V row.
+     - serious
+     - Confirmed: 1.63 V at fast in start-up. Still open. Closing it needs an amplitude
+       loop with its control held while EN is low, and a smaller varactor share so the
+       window between 0.40 V and the 1.6 V limit is wide enough for the loop's accuracy.
+     - bank.varactor_peak_v and startup.varactor_peak_v at every corner
+   * - S2
+     - The self-test passes a bank that does not switch, a bank of reversed polarity and
+       a dead tank, because it only compares steps with their mean and a CML divider runs
+       free without input.
+     - serious
+     - Absolute lower and upper limits on every signed step, and stuck-bank,
+       reversed-bank and constant-DIVOUT cases in the testbench. The sequencer is not
+       built yet; the rules are in its description.
+     - testmode bench (not built; on the pending list)
+   * - S3
+     - No switch with its channel at the tank common mode holds 20 ohm over the swing at
+       the slow corner.
+     - serious
+     - Confirmed at slow: an NMOS goes from 226 ohm to off and a complementary pair
+       reaches about 505 ohm. The switch is now AC coupled from TANKP through 10 pF of
+       cap_cmim and its channel is biased near VSS, giving 6 to 12 ohm over the swing.
+     - sense.shift_mhz at every corner
+   * - S4
+     - The divider was checked only at code 7, well below its highest input frequency.
+     - minor
+     - The bank bench measures the tank-to-DIVOUT ratio at every code and at code 0 with
+       no sensor.
+     - bank.ratio_min and bank.ratio_max, project rows at 7.99 and 8.01
+   * - S5
+     - The 14-bit counter wraps for a tester clock below about 21 MHz.
+     - serious
+     - The counter is sized for the slowest tester clock, saturates and flags overflow.
+       The sequencer is not built yet; the rule is in its description.
+     - testmode bench at both clock limits (not built; on the pending list)
