@@ -62,3 +62,48 @@ carried the step onto the switch channel. With 100 kohm holds the channel took a
 microsecond to return, and the switch stayed off meanwhile. The holds are now 2 kohm from
 a low-impedance divider, which restores the channel in about 25 ns at tt at the cost of
 about 1% of the amplitude.
+
+Divider stages that never left balance
+--------------------------------------
+
+The divider is exactly symmetric, so every stage sat at its balanced point after enable
+and DIVOUT showed a false ratio of 1.67. The qn load of every latch is now 2% long, which
+gives each stage a defined way out of balance.
+
+Latch too weak to hold
+----------------------
+
+With 4 um pairs and 1 kohm loads the hold pair kept only 140 mV of a 300 mV swing, and
+the first stage never divided. The pairs are now 8 um and the swing 0.4 to 0.5 V.
+
+First-stage clock pair in triode at the fast corner
+---------------------------------------------------
+
+The first stage's clock bias sat 80 mV below VDD, above the data common mode, which left
+the clock pair 40 to 80 mV of drain-source voltage. The stage stayed balanced at fast,
+3.1 GHz and 0.35 V. The clock bias is now 0.74 VDD from an rhigh divider.
+
+Wide clock pair loading the coupling capacitors
+-----------------------------------------------
+
+A 16 um clock pair cut the coupling gain to 0.6, and the first stage failed at fast for
+2.0 and 2.6 GHz at 0.35 V. An 8 um pair with 150 fF coupling capacitors gives a gain of
+0.8.
+
+Second stage stalled at low supply and high temperature
+-------------------------------------------------------
+
+At ff, 85 C and 1.08 V, with a 3.1 GHz input of 0.35 V, the second stage stayed balanced.
+Its clock comes straight from the first stage, and 0.235 V of clock left its clock pair in
+triode. The first-stage load went to 6.2 um, for a 0.5 V swing.
+
+Bank measured inside start-up at the slow corner
+------------------------------------------------
+
+With 42 ns per code the bank bench measured the slow corner while the tank was still
+growing. At code 15 the first DIVOUT period of the window held only 6 tank cycles, and
+the ratio read 7.58. With the halved head, start-up at slow takes about 42 ns to 90% (the
+startup bench at slow). Each code now runs for 60 ns and is measured
+over its last 24 ns, and the start-up bench runs for 70 ns so that its final amplitude is
+final. The ratio is now taken from the tank's phase at the ends of the last four DIVOUT
+periods.
