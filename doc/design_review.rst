@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had only the
-specification and the plan and worked concrete cases through it by hand. The first
-review found R1 to R8 and the plan was fixed before any circuit was drawn. The second
-review found S1 to S5; each was then checked by the shortest simulation that could show
-it. The table keeps the failing case, its severity, the fix and the run that covers it.
-Figures are from the schematic; the runs are named by their bench and corner.
+The plan went through two reviews before design work, each working concrete cases
+through the specification and the plan without simulation. The first found R1 to R8,
+and the plan was fixed before any circuit was drawn. The second found S1 to S5; each
+was then checked by the shortest simulation that could show it. The table keeps the
+failing case, its severity, the fix and the run that covers it. Figures are from the
+schematic; the runs are named by their bench and corner.
 
 .. list-table::
    :header-rows: 1

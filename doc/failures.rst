@@ -107,3 +107,25 @@ startup bench at slow). Each code now runs for 60 ns and is measured
 over its last 24 ns, and the start-up bench runs for 70 ns so that its final amplitude is
 final. The ratio is now taken from the tank's phase at the ends of the last four DIVOUT
 periods.
+
+Tank left floating while disabled
+---------------------------------
+
+With EN low the head current goes to its dump, and nothing else sets the DC level of CT
+and the tank: the off steering switch and the pair meet at a leakage balance of under a
+nanoampere. At the slow corner the operating point sat at 0.07 V at code 7 and 0.27 V at
+code 0, and at codes 0 and 14 and with no sensor it converged only by ngspice's transient
+fallback (`signoff run`, bank, sense and startup at slow).
+
+A first fix held CT at VSS while EN was low. The tank then rose by 0.6 V at enable, and
+the 10 pF sense coupling capacitor and the bank's coupling capacitors carried that step
+onto the sensor switch's channel and the varactor nets. The channel recovers through its
+2 kohm holds with a time constant of about 25 ns, and until it does the half-open switch
+loads the tank. Start-up at slow, code 15, 200 fF went from 42.9 ns to 48.3 ns against
+the 50 ns row (startup at slow), and the envelope barely grew for the first 20 ns.
+
+CT is now pre-biased while EN is low by a 10 kohm rhigh pull-up through a small PMOS
+switch. It holds CT near the pair's threshold (0.45 V at slow, 0.29 V at fast), where the
+pair draws 0.1 mA at most and the tank rings down: with EN held low at fast, code 0 and no
+sensor, a 20 uA kick decays by a factor of 1e5 within 20 ns. The step at enable falls to
+about 0.2 V, and the same slow case reaches 90% in 23.8 ns in a 50 ns run.
