@@ -43,12 +43,12 @@ schematic; the runs are named by their bench and corner.
      - serious
      - The head and its mirror stay on, EN steers the current between CT and a dump,
        and an always-on switch in the mirror's reference leg matches the steering switch.
-     - startup.t90_ns and startup.head_t90_ns at every corner
+     - startup.head_t90_ns at every corner: 0.25 to 0.40 ns
    * - R5
      - The start-up time constant was taken as C/(gm/2 - G) instead of 2C/(gm/2 - G).
      - minor
      - Start-up judged from simulation only.
-     - startup.t90_ns at every corner
+     - startup.t90_ns at every corner: 12.1 to 23.9 ns, slow the longest
    * - R6
      - An off varactor holds VDD and carries most of the swing, so at the fast corner it
        passes the kit's 1.6 V.
@@ -71,9 +71,10 @@ schematic; the runs are named by their bench and corner.
        the MSB cannot prevent it. With the off varactor carrying about 0.63 of the swing,
        1.6 V at 1.32 V leaves room for only 0.44 V of amplitude, against the 0.40 V row.
      - serious
-     - Confirmed: 1.63 V at fast in start-up. Still open. Closing it needs an amplitude
-       loop with its control held while EN is low, and a smaller varactor share so the
-       window between 0.40 V and the 1.6 V limit is wide enough for the loop's accuracy.
+     - Confirmed: 1.69 V at fast, code 8 (bank), and 1.63 V in start-up. Still open.
+       Closing it needs an amplitude loop with its control held while EN is low, and a
+       smaller varactor share so the window between 0.40 V and the 1.6 V limit is wide
+       enough for the loop's accuracy.
      - bank.varactor_peak_v and startup.varactor_peak_v at every corner
    * - S2
      - The self-test passes a bank that does not switch, a bank of reversed polarity and

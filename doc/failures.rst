@@ -103,9 +103,8 @@ Bank measured inside start-up at the slow corner
 With 42 ns per code the bank bench measured the slow corner while the tank was still
 growing. At code 15 the first DIVOUT period of the window held only 6 tank cycles, and
 the ratio read 7.58. With the halved head, start-up at slow takes about 42 ns to 90% (the
-startup bench at slow). Each code now runs for 60 ns and is measured
-over its last 24 ns, and the start-up bench runs for 70 ns so that its final amplitude is
-final. The ratio is now taken from the tank's phase at the ends of the last four DIVOUT
+startup bench at slow). Each code now runs for 60 ns and is measured over its last
+24 ns, and the start-up bench runs for 70 ns so that its final amplitude is final. The ratio is now taken from the tank's phase at the ends of the last four DIVOUT
 periods.
 
 Tank left floating while disabled
@@ -129,3 +128,17 @@ switch. It holds CT near the pair's threshold (0.45 V at slow, 0.29 V at fast), 
 pair draws 0.1 mA at most and the tank rings down: with EN held low at fast, code 0 and no
 sensor, a 20 uA kick decays by a factor of 1e5 within 20 ns. The step at enable falls to
 about 0.2 V, and the same slow case reaches 90% in 23.8 ns in a 50 ns run.
+
+Operating point by transient fallback
+-------------------------------------
+
+With CT pre-biased, the operating point at the slow corner, code 15, still converges only
+by ngspice's transient fallback, which `signoff run` notes. The cause is numerical: gmin
+stepping meets singular matrices inside the rhigh strings of the bank (their r3_cmc
+internal nodes), and with ideal 3.6 kohm resistors in their place gmin stepping converges.
+To show that no node floats, the same operating point was solved again with a 10 Gohm
+shunt on every node (`rshunt`), which converges by gmin stepping. Of the 1129 values
+that each prints, the largest difference is 52 mV, on the diode-connected loads
+of the disabled CML-to-CMOS buffer, and 10 mV on those of the disabled divider; both are
+held by leakage alone while EN is low. DIVOUT is parked low in both solutions. The
+fallback stays; the benches do not carry the shunt.

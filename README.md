@@ -28,28 +28,49 @@ resistors, give every bit the same Q, so the capacitance steps stay uniform.
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's corner models by `signoff sim signoff/tultank.toml BENCH --corner CORNER`. Corners:
+kit's corner models by one `signoff run signoff/tultank.toml`;
+`signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns one bench. Corners:
 tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and fast (ff,
 1.32 V, 85 C, 55 uA, best-case R and C). A figure in bold misses its limit.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Code 0, 100 fF sensor (GHz) | at least 2.60 | 3.108 | SLOW_F0 | FAST_F0 | bank |
-| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.188 | SLOW_F15 | FAST_F15 | bank |
-| Worst step DNL (LSB) | at most 0.5 | 0.102 | SLOW_DNL | FAST_DNL | bank |
-| Smallest amplitude (mV, differential peak) | at least 400 | 428 | **SLOW_AMP** | FAST_AMP | bank |
-| Largest varactor voltage (V) | at most 1.6 | 1.527 | SLOW_VAR | **FAST_VAR** | bank |
-| Divider ratio, worst of 17 runs | 7.99 to 8.01 | 7.9996 | SLOW_RATIO | FAST_RATIO | bank |
-| Shift for 100 fF at code 7 (MHz) | at least 45 | 58.0 | 54.9 | 60.8 | sense |
-| Enable to 90% amplitude (ns) | at most 50 | 23.3 | 41.7 | 15.7 | startup |
-| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.535 | 2.470 | 2.606 | tran |
-| Code 7 amplitude (mV) | | 433 | 323 | 514 | tran |
-| Supply power (mW) | at most 12 at tt | 5.42 | 4.01 | 7.05 | tran |
-| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.17 | 0.27 | 0.22 | drift |
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 3.108 | 3.068 | 3.143 | bank |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.188 | 2.114 | 2.269 | bank |
+| Worst step DNL (LSB) | at most 0.5 | 0.104 | 0.096 | 0.113 | bank |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.045 worst | | | step78 |
+| Smallest amplitude (mV, differential peak) | at least 400 | 442 | **351** | 487 | bank |
+| Largest varactor voltage (V) | at most 1.6 | 1.546 | 1.363 | **1.693** | bank |
+| Largest varactor voltage in start-up (V) | at most 1.6 | 1.493 | 1.327 | **1.633** | startup |
+| Divider ratio, worst of 17 runs | 7.99 to 8.01 | 7.99999 | 7.99985 | 7.99999 | bank |
+| Shift for 100 fF at code 7 (MHz) | at least 45 | 58.0 | 54.4 | 60.7 | sense |
+| Lowest reference switch channel, reference out (V) | at least -0.3 | 0.362 | 0.362 | 0.389 | sense |
+| Enable to 90% amplitude (ns) | at most 50 | 16.3 | 23.9 | 12.1 | startup |
+| Head current to 90% after enable (ns) | | 0.35 | 0.40 | 0.25 | startup |
+| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.535 | 2.468 | 2.605 | tran |
+| Code 7 amplitude (mV) | | 447 | 351 | 519 | tran |
+| Code 7 divider ratio | 7.99 to 8.01 | 8.00000 | 7.99990 | 8.00000 | tran |
+| Supply power (mW) | at most 12 at tt | 5.44 | 4.03 | 7.06 | tran |
+| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.16 | 0.15 | 0.22 | drift |
 
-The step DNL under mismatch (step78, 20 samples at tt), the model's agreement and phase
-noise, and every figure of the test-mode sequencer are not measured yet; they stand in
-`signoff/pending` with the reason.
+The run that made these figures is one whole `signoff run signoff/tultank.toml` of the
+circuit as committed with this table, schematic netlists at every corner. The slow-corner
+amplitude and the fast-corner varactor voltage miss their limits; both stand in
+`signoff/pending` with the reason, and closing them needs the amplitude loop that the
+plan leaves to the corner work. The step DNL under mismatch (step78, 20 fixed-seed
+samples at tt) ranges from -0.045 to -0.023 LSB. The model's agreement and phase noise,
+and every figure of the test-mode sequencer, are not measured yet; they also stand in
+`signoff/pending`.
+
+At the slow corner, code 15, the bank and start-up benches reach their operating point
+only by ngspice's transient fallback, which `signoff run` notes. The cause is numerical,
+in the r3_cmc rhigh strings of the bank; `doc/failures.rst` gives the run that shows that
+no node floats.
+
+The bank bench runs 17 transients of 60 ns per corner, one after another. In that run,
+with eight benches at once on eight cores, each took 72 to 80 s, about 1.3 s per
+nanosecond of transient, and the bank bench took 22 minutes a corner; the whole run took
+25 minutes.
 
 ## Set-up
 
