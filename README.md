@@ -111,7 +111,7 @@ in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a sign-of
 | SENSP | analog | electrode terminal, AC coupled into TANKP through the sensor switch |
 | SENSN | analog | electrode terminal, a second pin on the TANKN net |
 | IREF | input | 50 uA reference current sunk into the macro, 10% tolerance |
-| EN | input | steers the head current into CT and enables the divider and buffer; the head and mirror stay on |
+| EN | input | steers the head current into CT and enables the divider and buffer; the head and mirror stay on. While EN is low, CT is pre-biased near the pair's threshold and DIVOUT is parked low |
 | TEST | input | self-test: reference in, electrode out, drivers take SCODE |
 | CODE[3:0] | input | coarse code in normal operation; code 0 is the highest frequency |
 | SCODE[3:0] | input | coarse code from the sequencer in self-test |
