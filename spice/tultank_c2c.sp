@@ -4,7 +4,7 @@
 xinputp left inp common vss sg13_lv_nmos w=4u l=0.13u    ; steers fully on the 0.4 V swing of stage 3
 xinputn right inn common vss sg13_lv_nmos w=4u l=0.13u
 xenable common en tail vss sg13_lv_nmos w=4u l=0.13u
-xtail tail nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2    ; 100 uA, two bias fingers
+xtail tail nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2   ; 100 uA, two 2u fingers of the bias diode
 
 * MIRROR LOADS
 xloadp left left vdd vdd sg13_lv_pmos w=4u l=0.13u       ; wide for a low diode drop at the slow corner

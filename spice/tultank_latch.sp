@@ -21,7 +21,7 @@ xclockn hold ckn common vss sg13_lv_nmos w=8u l=0.13u
 
 * TAIL
 xenable common en tail vss sg13_lv_nmos w=8u l=0.13u     ; above the tail, so the mirror ratio holds; about 20 mV drop
-xtail tail nbias vss vss sg13_lv_nmos w=2u l=0.5u m={fingers} ; matches the bias diode, fingers times IREF
+xtail tail nbias vss vss sg13_lv_nmos w={fingers*2e-6} l=0.5u ng={fingers} ; 2u fingers of the bias diode, fingers times IREF
 
 * WIRE LOADS (estimates)
 cwireqp qp vss 3f
