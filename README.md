@@ -40,17 +40,17 @@ tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
 | Worst step DNL (LSB) | at most 0.5 | 0.104 | 0.096 | 0.113 | signoff run (bank.dnl_worst_lsb) |
 | Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.045 worst | | | signoff run (step78.dnl_lsb) |
 | Smallest amplitude (mV, differential peak) | at least 400 | 442 | **351** | 487 | signoff run (bank.amp_min_mv) |
-| Largest varactor voltage (V) | at most 1.6 | 1.546 | 1.363 | **1.693** | signoff run (bank.varactor_peak_v) |
+| Largest varactor voltage (V) | at most 1.6 | 1.546 | 1.362 | **1.693** | signoff run (bank.varactor_peak_v) |
 | Largest varactor voltage in start-up (V) | at most 1.6 | 1.493 | 1.327 | **1.633** | signoff run (startup.varactor_peak_v) |
-| Divider ratio, worst of 17 runs | 7.99 to 8.01 | 7.99999 | 7.99985 | 7.99999 | signoff run (bank.ratio_min, bank.ratio_max) |
+| Divider ratio, worst of 17 runs | 7.99 to 8.01 | 7.99999 | 7.99986 | 7.99999 | signoff run (bank.ratio_min, bank.ratio_max) |
 | Shift for 100 fF at code 7 (MHz) | at least 45 | 58.0 | 54.4 | 60.7 | signoff run (sense.shift_mhz) |
 | Lowest reference switch channel, reference out (V) | at least -0.3 | 0.362 | 0.362 | 0.389 | signoff run (sense.ref_channel_min_v) |
 | Enable to 90% amplitude (ns) | at most 50 | 16.3 | 23.9 | 12.1 | signoff run (startup.t90_ns) |
 | Head current to 90% after enable (ns) | | 0.35 | 0.40 | 0.25 | signoff run (startup.head_t90_ns) |
 | Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.535 | 2.468 | 2.605 | signoff run (tran.f_ghz) |
 | Code 7 amplitude (mV) | | 447 | 351 | 519 | signoff run (tran.amp_mv) |
-| Code 7 divider ratio | 7.99 to 8.01 | 8.00000 | 7.99990 | 8.00000 | signoff run (tran.ratio) |
-| Supply power (mW) | at most 12 at tt | 5.44 | 4.03 | 7.06 | signoff run (tran.power_mw) |
+| Code 7 divider ratio | 7.99 to 8.01 | 8.00000 | 7.99991 | 8.00000 | signoff run (tran.ratio) |
+| Supply power (mW) | at most 12 at tt | 5.44 | 4.03 | 7.05 | signoff run (tran.power_mw) |
 | Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.16 | 0.15 | 0.22 | signoff run (drift.drift_pct) |
 
 Every figure in the table is from the schematic and was made by one whole
@@ -69,7 +69,7 @@ in the r3_cmc rhigh strings of the bank; `doc/failures.rst` gives the run that s
 no node floats.
 
 The bank bench runs 17 transients of 60 ns per corner, one after another. In that run,
-with eight benches at once on eight cores, each took 72 to 80 s, about 1.3 s per
+with eight benches at once on eight cores, each took 63 to 86 s, about 1.3 s per
 nanosecond of transient, and the bank bench took 22 minutes a corner; the whole run took
 25 minutes.
 
