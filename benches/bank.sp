@@ -1,4 +1,4 @@
-tultank bank: codes 0 to 15 and code 0 with no sensor, each from its own operating point
+tultank bank: codes 0 to 15, the sensor range at codes 0, 7, 8 and 15, and TEST mode at SCODE 0 and 15
 .include benches/parts.inc
 .param csens=100f
 
@@ -8,24 +8,50 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* CODE SWEEP
+* RUN LENGTH
+* A 4 ps step reads 0.1% low against 2 ps at half the time; the last 18 ns hold 4 DIVOUT periods.
+set tstep = 4p
+set tstop = 45n
+set tstart = 27n
+set nets = ( v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3) )
+
+* CODE SWEEP AT 100 FF
 let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  save v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
-  tran 2p 60n 36n 2p
-  wrdata bank_c{$&code}.txt v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
+  save $nets
+  tran $tstep $tstop $tstart $tstep
+  wrdata bank_c{$&code}.txt $nets
   destroy all
   let code = code + 1
 end
 
-* HIGHEST FREQUENCY
-alterparam code = 0
-alterparam csens = 0
-reset
-save v(tankp) v(tankn) v(divout)
-tran 2p 60n 36n 2p
-wrdata bank_open.txt v(tankp) v(tankn) v(divout)
+* SENSOR RANGE
+foreach sensor 0 200f
+  foreach code 0 7 8 15
+    alterparam csens = $sensor
+    alterparam code = $code
+    reset
+    save $nets
+    tran $tstep $tstop $tstart $tstep
+    wrdata bank_s{$sensor}_c{$code}.txt $nets
+    destroy all
+  end
+end
+
+* TEST MODE
+* CODE is held at 7 while SCODE sets the bank.
+alterparam csens = 100f
+alterparam code = 7
+alterparam test = 1
+foreach scode 0 15
+  alterparam scode = $scode
+  reset
+  save $nets
+  tran $tstep $tstop $tstart $tstep
+  wrdata bank_t{$scode}.txt $nets
+  destroy all
+end
 .endc
 .end

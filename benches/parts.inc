@@ -58,8 +58,9 @@ vscode3 scodedrive3 0 {sbit3}
 rscode3 scodedrive3 scode3 200
 
 * START-UP IMBALANCE
-* 20 uA for 90 ps at enable puts about 1 mV across the tank's 1.6 to 2.3 pF
-ikick tankn tankp pulse(0 {kick} 1.05n 5p 5p 90p 1)
+* 20 uA for 90 ps puts about 1 mV across the tank's 1.6 to 2.3 pF. It lands at 1.5 ns, once the
+* head current has reached CT (0.4 ns after EN at the slow corner), so growth starts from 1 mV.
+ikick tankn tankp pulse(0 {kick} 1.5n 5p 5p 90p 1)
 
 * DIVOUT LOAD
 xnextcell nextcell divout vdd 0 sg13g2_inv_1

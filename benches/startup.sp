@@ -13,7 +13,7 @@ foreach code 0 15
     alterparam csens = $sensor
     reset
     save v(tankp) v(tankn) i(vct) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
-    tran 2p 70n 0 2p
+    tran 4p 70n 0 4p
     wrdata start_c{$code}_{$sensor}.txt v(tankp) v(tankn) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3)
     wrdata start_head_c{$code}_{$sensor}.txt i(vct)
     destroy all

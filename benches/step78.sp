@@ -12,7 +12,7 @@ foreach code 0 7 8 15
   alterparam code = $code
   reset
   save v(tankp) v(tankn)
-  tran 2p 42n 22n 2p
+  tran 4p 45n 27n 4p
   wrdata step_c{$code}.txt v(tankp) v(tankn)
   destroy all
 end

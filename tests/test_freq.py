@@ -161,3 +161,27 @@ def test_divider_ratio_of_a_divide_by_four():
     run.columns["v(divout)"] = np.where(np.sin(phase / 4) >= 0, 1.2, 0.0)
     # the square edges fall between samples, so allow 2.5 ps at each end of 6.4 ns
     assert run.ratio(1.2) == pytest.approx(4.0, abs=5e-3)
+
+
+# UNSETTLED WINDOWS
+
+@pytest.mark.parametrize("name", ["growing.txt", "decaying.txt"])
+def test_drifting_envelope_is_refused(name):
+    time, value = tank(name)
+    assert freq.frequency(time, value) == pytest.approx(2.5e9, rel=1e-4)
+    with pytest.raises(freq.WaveformError, match="envelope drifts"):
+        freq.amplitude(time, value, cycles=20)
+
+
+@pytest.mark.parametrize("name", ["chirp_up.txt", "chirp_down.txt"])
+def test_drifting_period_is_refused(name):
+    time, value = tank(name)
+    with pytest.raises(freq.WaveformError, match="period drifts"):
+        freq.frequency(time, value, cycles=20)
+
+
+def test_slow_growth_passes():
+    time, value = tank("slow_growth.txt")
+    final = 0.45 * (1 - 0.5 * math.exp(-20e-9 / 1e-6))
+    assert freq.amplitude(time, value, cycles=20) == pytest.approx(final, rel=2e-3)
+    assert freq.frequency(time, value, cycles=20) == pytest.approx(2.5e9, rel=1e-4)

@@ -73,6 +73,14 @@ def crossings(time, value, level=0.0, edge="rise"):
     return time[index] + (time[index + 1] - time[index]) * (-v0) / (v1 - v0)
 
 
+# SETTLING
+# A window is refused when its two halves differ by more than this. A period drift
+# of 0.1% is about 0.1 LSB of the bank's step, and a 3% envelope drift is a tank
+# still growing with a time constant of a few hundred ns.
+PERIOD_DRIFT = 1e-3
+ENVELOPE_DRIFT = 0.03
+
+
 def frequency(time, value, cycles=10, level=0.0, edge="rise", since=None):
     """Mean frequency over the last `cycles` periods (after `since`, if given)."""
     edges = crossings(time, value, level, edge)
@@ -81,6 +89,12 @@ def frequency(time, value, cycles=10, level=0.0, edge="rise", since=None):
     if len(edges) < cycles + 1:
         raise WaveformError(f"{len(edges)} {edge} crossings, fewer than the {cycles + 1} needed")
     edges = edges[-(cycles + 1):]
+    middle = edges[cycles // 2]
+    first = (middle - edges[0]) / (cycles // 2)
+    second = (edges[-1] - middle) / (cycles - cycles // 2)
+    drift = (second - first) / ((first + second) / 2)
+    if abs(drift) > PERIOD_DRIFT:
+        raise WaveformError(f"the period drifts by {100 * drift:.3g}% between the halves of the window (not settled)")
     return cycles / (edges[-1] - edges[0])
 
 
@@ -89,7 +103,13 @@ def amplitude(time, value, cycles=10, edge="rise"):
     edges = crossings(time, value, 0.0, edge)
     if len(edges) < cycles + 1:
         raise WaveformError(f"{len(edges)} crossings, fewer than the {cycles + 1} needed for an amplitude")
-    window = time >= edges[-(cycles + 1)]
+    start, middle = edges[-(cycles + 1)], edges[-(cycles - cycles // 2 + 1)]
+    halves = [(time >= start) & (time <= middle), time >= middle]
+    first, second = ((value[half].max() - value[half].min()) / 2 for half in halves)
+    drift = (second - first) / ((first + second) / 2)
+    if abs(drift) > ENVELOPE_DRIFT:
+        raise WaveformError(f"the envelope drifts by {100 * drift:.3g}% between the halves of the window (not settled)")
+    window = time >= start
     return (value[window].max() - value[window].min()) / 2
 
 
@@ -187,7 +207,11 @@ class Run:
         return (phase[1] - phase[0]) / periods
 
     def varactor_peak(self):
-        """Largest |gate - channel| over every varactor net pair that the deck saved."""
+        """Largest voltage on any terminal pair of any varactor whose nets the deck saved.
+
+        Source and drain are tied and the bulk is VSS, so the pairs are gate to channel,
+        gate to bulk and channel to bulk.
+        """
         peak = None
         for name in self.columns:
             gate = GATE_NET.fullmatch(name)
@@ -195,7 +219,8 @@ class Run:
                 channel = f"{gate.group(1)}.s{gate.group(2)})"
                 if channel not in self.columns:
                     raise WaveformError(f"{self.name}: {name} saved without {channel}")
-                value = np.abs(self.columns[name] - self.columns[channel]).max()
+                g, sd = self.columns[name], self.columns[channel]
+                value = max(np.abs(g - sd).max(), np.abs(g).max(), np.abs(sd).max())
                 peak = value if peak is None else max(peak, value)
         if peak is None:
             raise WaveformError(f"{self.name}: no varactor nets saved")
@@ -209,20 +234,31 @@ def show(name, value):
 
 
 def bank(folder, vdd):
-    runs = [Run(folder, f"bank_c{code}", (TANKP, TANKN, DIVOUT)) for code in range(16)]
-    open_code = Run(folder, "bank_open", (TANKP, TANKN, DIVOUT))
+    needed = (TANKP, TANKN, DIVOUT)
+    runs = [Run(folder, f"bank_c{code}", needed) for code in range(16)]
+    sensor_runs = [Run(folder, f"bank_s{sensor}_c{code}", needed) for sensor in ("0", "200f") for code in (0, 7, 8, 15)]
+    test_runs = [Run(folder, f"bank_t{scode}", needed) for scode in (0, 15)]
+    everything = runs + sensor_runs + test_runs
+
     frequencies = [run.frequency() for run in runs]
     for code, value in enumerate(frequencies):
         show(f"f_c{code}_ghz", value / 1e9)
     show("f_code0_ghz", frequencies[0] / 1e9)
     show("f_code15_ghz", frequencies[15] / 1e9)
-    show("f_open_ghz", open_code.frequency() / 1e9)
     show("dnl_worst_lsb", abs(worst(capacitance_steps(frequencies))))
-    amplitudes = [run.amplitude() for run in runs]
+    highest = sensor_runs[0].frequency()
+    show("f_open_ghz", highest / 1e9)
+    show("divout_max_mhz", highest / 8e6)
+    for run in test_runs:
+        show(f"f_{run.name.removeprefix('bank_')}_ghz", run.frequency() / 1e9)
+
+    amplitudes = [run.amplitude() for run in everything]
+    for run, value in zip(everything, amplitudes):
+        show(f"amp_{run.name.removeprefix('bank_')}_mv", 1e3 * value)
     show("amp_min_mv", 1e3 * min(amplitudes))
     show("amp_max_mv", 1e3 * max(amplitudes))
-    show("varactor_peak_v", max(run.varactor_peak() for run in runs))
-    ratios = [run.ratio(vdd) for run in runs + [open_code]]
+    show("varactor_peak_v", max(run.varactor_peak() for run in everything))
+    ratios = [run.ratio(vdd) for run in everything]
     show("ratio_min", min(ratios))
     show("ratio_max", max(ratios))
 

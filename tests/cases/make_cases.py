@@ -60,6 +60,20 @@ def main():
     tank = envelope * np.sin(2 * np.pi * 2.4e9 * time)
     write("startup.txt", time, {"v(tankp)": 0.6 + tank / 2, "v(tankn)": 0.6 - tank / 2})
 
+    # unsettled windows: the envelope grows or decays with a 30 ns time constant, or
+    # the frequency moves by 1% over the record; and a slow growth of 1 us that passes
+    time = steps(20e-9, 3)
+    time = time[time <= 20e-9]
+    for name, envelope in (("growing", 0.45 * (1 - 0.5 * np.exp(-time / 30e-9))),
+                           ("decaying", 0.45 * (1 + 0.5 * np.exp(-time / 30e-9))),
+                           ("slow_growth", 0.45 * (1 - 0.5 * np.exp(-time / 1e-6)))):
+        tank = envelope * np.sin(2 * np.pi * 2.5e9 * time)
+        write(f"{name}.txt", time, {"v(tankp)": 0.6 + tank / 2, "v(tankn)": 0.6 - tank / 2})
+    for name, sign in (("chirp_up", 1), ("chirp_down", -1)):
+        phase = 2 * np.pi * 2.5e9 * (time + sign * 0.01 * time ** 2 / (2 * 20e-9))
+        tank = 0.45 * np.sin(phase)
+        write(f"{name}.txt", time, {"v(tankp)": 0.6 + tank / 2, "v(tankn)": 0.6 - tank / 2})
+
 
 def ngspice_case():
     """A sine written by ngspice itself, to hold the reader to the real layout."""
