@@ -9,10 +9,10 @@ set wr_vecnames
 option numdgt=8
 
 * RUN LENGTH
-* A 4 ps step reads 0.1% low against 2 ps at half the time; the last 18 ns hold 4 DIVOUT periods.
+* A 4 ps step reads 0.1% low against 2 ps at half the time. The last 21 ns hold 4 DIVOUT periods at code 15, 200 fF.
 set tstep = 4p
-set tstop = 45n
-set tstart = 27n
+set tstop = 55n
+set tstart = 34n
 set nets = ( v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0) v(xdut.xcore.g1) v(xdut.xcore.s1) v(xdut.xcore.g2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.xcore.s3) )
 
 * CODE SWEEP AT 100 FF

@@ -55,7 +55,7 @@ flatters code 15 by the same 0.1% against its 2.40 GHz limit. 5 ps saves little 
 time for almost twice the error.
 
 The frequency settles within 30 ns (0.004% from 30 to 80 ns at every step), while the
-open-loop amplitude still creeps by 0.6%. Each bank run therefore stops at 45 ns and is
-measured over its last 18 ns, which hold four DIVOUT periods at code 15. The extractor
+open-loop amplitude still creeps by 0.6%. The slow corner takes up to 24 ns to reach 90%, so each bank run stops at 55 ns and is
+measured over its last 21 ns, which hold four DIVOUT periods at code 15 with 200 fF. The extractor
 refuses a window whose period or envelope drifts between its halves (0.1% and 3%), so a
 run that has not settled fails instead of giving a figure.
