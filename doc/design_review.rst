@@ -4,7 +4,9 @@ Design review
 The plan went through two reviews before design work, each working concrete cases
 through the specification and the plan without simulation. The first found R1 to R8,
 and the plan was fixed before any circuit was drawn. The second found S1 to S5; each
-was then checked by the shortest simulation that could show it. The table keeps the
+was then checked by the shortest simulation that could show it. The first cut was then
+read as netlists and waveforms (F1 to F8), and the amplitude-loop plan that answers F3
+was reviewed by hand (L1 to L5). The table keeps the
 failing case, its severity, the fix and the run that covers it. Figures are from the
 schematic; the runs are named by their bench and corner.
 
@@ -105,3 +107,88 @@ schematic; the runs are named by their bench and corner.
      - The counter is sized for the slowest tester clock, saturates and flags overflow.
        The sequencer is not built yet; the rule is in its description.
      - testmode bench at both clock limits (not built; on the pending list)
+   * - F1
+     - The amplitude row was judged at 100 fF only. With 200 fF the electrode's series
+       loss drops the amplitude to 301 mV at slow.
+     - serious
+     - The bank bench now runs codes 0, 7, 8 and 15 at 0 fF and 200 fF as well as every
+       code at 100 fF. At tt the first cut gives 372 mV at code 0 with 200 fF (bank at
+       tt, 55 ns runs). The design fix is F3, not built yet.
+     - bank.amp_min_mv at every corner (row amplitude, pending)
+   * - F2
+     - The safe-operating-area figure read gate to channel only, and missed the
+       substrate and the high-supply crossings.
+     - serious
+     - tultank.freq takes the largest of gate to channel, gate to bulk and channel to
+       bulk on every varactor net that the bench saves, over every run of the bank,
+       including 0 fF. The crossings are not run yet.
+     - bank.varactor_peak_v and startup.varactor_peak_v (project rows, pending at fast)
+   * - F3
+     - No open-loop head meets the amplitude floor and the varactor ceiling together.
+     - serious
+     - Amplitude loop and a bank with a smaller off share. Not built yet: a first draft of
+       the loop did not reach its set point, and a retargeted unit was tried in scratch
+       runs only (see the design failures).
+     - bank.amp_min_mv, bank.varactor_peak_v, startup.varactor_peak_v, loop.overshoot_pct
+       (all pending)
+   * - F4
+     - `make test` ran pytest on the system Python, which has no pytest.
+     - serious
+     - `make test` builds build/venv from requirements.txt and puts it first on PATH for
+       the benches' post-processing; .ci/run only checks the tools and calls it.
+     - .ci/run on a clean clone with an empty HOME
+   * - F5
+     - The sign-off run had outgrown its time, set by the bank at 2 ps.
+     - serious
+     - A step study at tt, code 7 chose 4 ps (0.10% low, 2.2 times faster than 2 ps).
+       The bank runs 26 transients of 55 ns.
+     - the step study in doc/step_study.rst, and the CI log's time
+   * - F6
+     - The extractor accepted a window whose envelope was still growing.
+     - minor
+     - Frequency and amplitude compare the two halves of their window and refuse a
+       period drift above 0.1% or an envelope drift above 3%.
+     - extractor tests with growing and decaying envelopes and rising and falling chirps
+   * - F7
+     - TEST mode was not measured where the sequencer counts.
+     - minor
+     - The bank bench runs TEST mode at SCODE 0 and 15 into its amplitude, varactor and
+       ratio figures. At tt the first cut gives 383 mV at SCODE 0.
+     - bank.amp_min_mv, bank.ratio_min and bank.ratio_max
+   * - F8
+     - numpy 1.26 allowed though np.trapezoid needs 2.0; DC across the electrode; the
+       start-up kick landed before the head current reached CT; DIVOUT above 400 MHz.
+     - minor
+     - requirements.txt asks for numpy 2.0 or later. The kick lands at 1.5 ns, after the
+       head current reaches CT (0.4 ns after EN at slow). The bank prints DIVOUT's
+       highest frequency (divout_max_mhz, code 0 with no sensor) for the flow. The DC
+       across the electrode is not yet measured or removed.
+     - startup.t90_ns; bank.divout_max_mhz
+   * - L1
+     - A fixed preset with a free integrator overshoots at fast or starts slowly at slow.
+     - serious
+     - Integrator held until the detector reaches half the set point, with a fast
+       proportional down path. Not built yet.
+     - startup.t90_ns, startup.varactor_peak_v, loop.overshoot_pct (pending)
+   * - L2
+     - The head's controlled part runs out of headroom at slow in TEST mode.
+     - serious
+     - Controlled part sized for its largest current at the fixed part's density. Not
+       built yet.
+     - bank.amp_min_mv at slow with TEST mode (pending)
+   * - L3
+     - A replica follower on CT has no headroom.
+     - serious
+     - Detector AC coupled onto a bias near VDD/2, replica at the same bias. Not built yet.
+     - bank.amp_min_mv and bank.varactor_peak_v at every corner (pending)
+   * - L4
+     - Leaving TEST or jumping codes at fast passes 1.6 V while the loop settles.
+     - serious
+     - The fast down path acts at every edge. Not built yet.
+     - loop bench (not built; pending)
+   * - L5
+     - The bank bench with a loop would take about an hour a corner.
+     - serious
+     - Each run restarts from its own operating point at a 4 ps step; the extra runs cover
+       codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 55 ns).
+     - the CI log's time

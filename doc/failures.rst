@@ -142,3 +142,44 @@ that each prints, the largest difference is 52 mV, on the diode-connected loads
 of the disabled CML-to-CMOS buffer, and 10 mV on those of the disabled divider; both are
 held by leakage alone while EN is low. DIVOUT is parked low in both solutions. The
 fallback stays; the benches do not carry the shunt.
+
+Bank window too short for DIVOUT
+--------------------------------
+
+With the bank runs stopped at 45 ns and saved from 27 ns, code 15 with 200 fF and TEST
+mode at SCODE 15 held only four DIVOUT edges beside the tank, and the ratio could not be
+read (bank at tt, first cut). The runs now stop at 55 ns and keep their last 21 ns, which
+hold five edges down to about 2.05 GHz.
+
+Off share of a single varactor
+------------------------------
+
+In scratch AC runs of the unit at tt, no sizing of one varactor between two coupling
+capacitors reached an off share of 0.40 with the range that the frequency targets need.
+The off varactor's gate is held near VSS by its own gate-bulk capacitance (221 fF
+against 48 fF gate to channel at 72 um by 2 um), so the whole half swing lands on the
+source-drain side, and the switched range over the off capacitance is bounded by
+s/(1-s), 0.67 at s = 0.40. Two varactors sharing a gate at the differential virtual
+ground, each channel biased through its own rhigh, lift the bound to 2s/(1-2s); scratch
+runs gave an off share of 0.31 to 0.35 at tt with code 0 at 2.81 GHz and code 15 at
+2.15 GHz. That unit is not in the committed circuit yet: it changes the technique's
+unit and needs its own review, its probes in the benches and the drawn core.
+
+First amplitude-loop draft stalled
+----------------------------------
+
+A first draft of the amplitude loop, run by hand at tt, code 7, 100 fF, settled at
+294 mV. Its fast down path kept pulling while the slowly discharging detector stayed
+above its threshold, so the controlled part turned fully off, and the error amplifier
+(25 uA into about 4 pF) slewed back at only 3 to 4 mV/ns. A faster detector discharge,
+stronger output mirrors and a weaker pull gave 480 mV at 57 ns, still creeping. In that
+run the tank's common-mode step at enable moved the detector bias by 38 mV and the set
+point tap by only 24 mV through the couplers, so the loop chased a moving set point.
+The loop is not in the committed circuit.
+
+Buried-layer rules of a drawn core
+----------------------------------
+
+A first drawn core (a draft, not committed) with separate 1 um ntap1 cells failed NBL.a
+and NBL.b in the kit's DRC, and a Metal1 link that stopped 0.16 um short of its ptap
+failed M1.b. One long ntap1 and an overlapping link cleared them.

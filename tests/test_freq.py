@@ -96,35 +96,72 @@ def test_reversed_bank_fails():
         freq.capacitance_steps(bank_frequencies(np.ones(15))[::-1])
 
 
-def write_bank(folder, amplitudes):
-    """Sixteen bank runs and the open-sensor run, from the steady sine case."""
-    frequencies = bank_frequencies(np.ones(15))
+EXTRA_RUNS = ["bank_s0_c0", "bank_s0_c7", "bank_s0_c8", "bank_s0_c15",
+              "bank_s200f_c0", "bank_s200f_c7", "bank_s200f_c8", "bank_s200f_c15", "bank_t0", "bank_t15"]
+
+
+def write_run(path, frequency, amplitude, gate, channel):
+    """One bank run from the steady sine case, at a frequency and amplitude, with fixed varactor nets."""
     source = freq.read(CASES / "sine_2g5.txt")
+    time = source["time"] * 2.5e9 / frequency
+    lines = ["time v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0)"]
+    for t, p, n, d in zip(time, source["v(tankp)"], source["v(tankn)"], source["v(divout)"]):
+        tankp, tankn = 0.6 + (p - 0.6) * amplitude / 0.5, 0.6 + (n - 0.6) * amplitude / 0.5
+        lines.append(f"{t:.9e} {tankp:.7e} {tankn:.7e} {d:.7e} {gate:.4e} {channel:.4e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_bank(folder, amplitudes, extra_amplitudes):
+    """Sixteen code runs and the sensor-range and TEST runs of the bank bench.
+
+    The gate nets climb to 1.5 V at code 15 against a grounded channel, while the TEST run
+    at SCODE 15 holds its channel at 1.55 V against the bulk with 1.35 V to the gate.
+    """
+    frequencies = bank_frequencies(np.ones(15))
     for code, (frequency, amplitude) in enumerate(zip(frequencies, amplitudes)):
-        scale = 2.5e9 / frequency
-        time = source["time"] * scale
-        lines = ["time v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0)"]
-        for row in zip(time, source["v(tankp)"], source["v(tankn)"], source["v(divout)"]):
-            t, p, n, d = row
-            tankp, tankn = 0.6 + (p - 0.6) * amplitude / 0.5, 0.6 + (n - 0.6) * amplitude / 0.5
-            lines.append(f"{t:.9e} {tankp:.7e} {tankn:.7e} {d:.7e} {0.1 * code:.4e} {0.0:.4e}")
-        text = "\n".join(lines) + "\n"
-        (folder / f"bank_c{code}.txt").write_text(text)
-        if code == 0:
-            (folder / "bank_open.txt").write_text(text)
+        write_run(folder / f"bank_c{code}.txt", frequency, amplitude, 0.1 * code, 0.0)
+    for name, amplitude in zip(EXTRA_RUNS, extra_amplitudes):
+        channel = 1.55 if name == "bank_t15" else 0.0
+        write_run(folder / f"{name}.txt", frequencies[0], amplitude, 0.2, channel)
+
+
+def bank_figures(folder, capsys):
+    assert freq.main(["bank", "--dir", str(folder), "--vdd", "1.2"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bank_figures_pick_the_smallest_amplitude(tmp_path, capsys, order):
     amplitudes = np.linspace(0.45, 0.6, 16)
     amplitudes[5] = 0.41
-    write_bank(tmp_path, amplitudes[::order])
-    assert freq.main(["bank", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["amp_min_mv"]) == pytest.approx(410, rel=2e-3)
-    assert float(figures["varactor_peak_v"]) == pytest.approx(1.5)
-    assert float(figures["dnl_worst_lsb"]) < 0.01
-    assert float(figures["ratio_min"]) == pytest.approx(8, abs=2e-3)
+    write_bank(tmp_path, amplitudes[::order], np.full(10, 0.5))
+    figures = bank_figures(tmp_path, capsys)
+    assert figures["amp_min_mv"] == pytest.approx(410, rel=2e-3)
+    assert figures["dnl_worst_lsb"] < 0.01
+    assert figures["ratio_min"] == pytest.approx(8, abs=2e-3)
+    assert figures["divout_max_mhz"] == pytest.approx(figures["f_open_ghz"] * 125, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_amplitude_covers_sensor_range_and_test_mode(tmp_path, capsys, order):
+    extra = np.linspace(0.5, 0.6, 10)
+    extra[-2] = 0.405
+    write_bank(tmp_path, np.full(16, 0.5), extra[::order])
+    figures = bank_figures(tmp_path, capsys)
+    assert figures["amp_min_mv"] == pytest.approx(405, rel=2e-3)
+
+
+def test_varactor_peak_counts_channel_to_bulk(tmp_path, capsys):
+    write_bank(tmp_path, np.full(16, 0.5), np.full(10, 0.5))
+    assert bank_figures(tmp_path, capsys)["varactor_peak_v"] == pytest.approx(1.55)
+
+
+def test_bank_fails_without_its_test_mode_run(tmp_path, capsys):
+    write_bank(tmp_path, np.full(16, 0.5), np.full(10, 0.5))
+    (tmp_path / "bank_t15.txt").unlink()
+    assert freq.main(["bank", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "bank_t15" in capsys.readouterr().err
 
 
 # INPUTS THAT MUST FAIL
