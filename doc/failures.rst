@@ -183,3 +183,12 @@ Buried-layer rules of a drawn core
 A first drawn core (a draft, not committed) with separate 1 um ntap1 cells failed NBL.a
 and NBL.b in the kit's DRC, and a Metal1 link that stopped 0.16 um short of its ptap
 failed M1.b. One long ntap1 and an overlapping link cleared them.
+
+Head-current settling read from one sample
+------------------------------------------
+
+The start-up bench's head-current figure read 3.25 ns at tt and 4.80 ns at slow in the
+whole sign-off run, against about 0.3 ns before. The extractor took the last sample of the
+CT current as its final value, and with the kick moved to 1.5 ns that sample landed on a
+peak of the tank's second-harmonic ripple, 2.81 mA against a mean of 2.30 mA. The final
+value is now the mean of the last 4 ns, which gives 0.27 ns at tt from the same waveforms.

@@ -222,3 +222,14 @@ def test_slow_growth_passes():
     final = 0.45 * (1 - 0.5 * math.exp(-20e-9 / 1e-6))
     assert freq.amplitude(time, value, cycles=20) == pytest.approx(final, rel=2e-3)
     assert freq.frequency(time, value, cycles=20) == pytest.approx(2.5e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi])
+def test_head_settle_time_ignores_ripple(tmp_path, phase):
+    # 2.3 mA reached 0.3 ns after a start at 1 ns, under 0.5 mA of ripple at 5 GHz
+    time = np.linspace(0, 20e-9, 20001)
+    current = 2.3e-3 * np.clip((time - 1e-9) / 0.3e-9, 0, 1) + 0.5e-3 * np.sin(2 * np.pi * 5e9 * time + phase) * (time > 1.3e-9)
+    lines = ["time i(vct)"] + [f"{t:.9e} {-i:.7e}" for t, i in zip(time, current)]
+    (tmp_path / "head.txt").write_text("\n".join(lines) + "\n")
+    settle = freq.head_settle_time(tmp_path, "head", 1e-9)
+    assert 0.25e-9 < settle < 0.3e-9

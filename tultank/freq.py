@@ -281,7 +281,8 @@ def head_settle_time(folder, name, start):
     """Time from start until the head current into CT first reaches 90% of its final value."""
     head = read(Path(folder) / f"{name}.txt", ("i(vct)",))
     current = -head["i(vct)"]
-    final = current[-1]
+    # CT carries the tank's second harmonic, so the final value is a mean, not the last sample
+    final = current[head["time"] >= head["time"][-1] - 4e-9].mean()
     if final <= 0:
         raise WaveformError(f"{name}: no head current into CT")
     reached = np.nonzero((current >= 0.9 * final) & (head["time"] >= start))[0]

@@ -35,48 +35,65 @@ tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
-| Code 0, 100 fF sensor (GHz) | at least 2.60 | 3.108 | 3.068 | 3.143 | signoff run (bank.f_code0_ghz) |
-| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.188 | 2.114 | 2.269 | signoff run (bank.f_code15_ghz) |
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 3.103 | 3.063 | 3.139 | signoff run (bank.f_code0_ghz) |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.186 | 2.112 | 2.267 | signoff run (bank.f_code15_ghz) |
 | Worst step DNL (LSB) | at most 0.5 | 0.104 | 0.096 | 0.113 | signoff run (bank.dnl_worst_lsb) |
-| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.045 worst | | | signoff run (step78.dnl_lsb) |
-| Smallest amplitude (mV, differential peak) | at least 400 | 442 | **351** | 487 | signoff run (bank.amp_min_mv) |
-| Largest varactor voltage (V) | at most 1.6 | 1.546 | 1.362 | **1.693** | signoff run (bank.varactor_peak_v) |
-| Largest varactor voltage in start-up (V) | at most 1.6 | 1.493 | 1.327 | **1.633** | signoff run (startup.varactor_peak_v) |
-| Divider ratio, worst of 17 runs | 7.99 to 8.01 | 7.99999 | 7.99986 | 7.99999 | signoff run (bank.ratio_min, bank.ratio_max) |
-| Shift for 100 fF at code 7 (MHz) | at least 45 | 58.0 | 54.4 | 60.7 | signoff run (sense.shift_mhz) |
-| Lowest reference switch channel, reference out (V) | at least -0.3 | 0.362 | 0.362 | 0.389 | signoff run (sense.ref_channel_min_v) |
-| Enable to 90% amplitude (ns) | at most 50 | 16.3 | 23.9 | 12.1 | signoff run (startup.t90_ns) |
-| Head current to 90% after enable (ns) | | 0.35 | 0.40 | 0.25 | signoff run (startup.head_t90_ns) |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.045 to -0.028 | | | signoff run (step78.dnl_lsb) |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | **373** | **274** | 425 | signoff run (bank.amp_min_mv) |
+| Largest amplitude over the 26 bank runs (mV) |  | 603 | 491 | 658 | signoff run (bank.amp_max_mv) |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.579 | 1.396 | **1.720** | signoff run (bank.varactor_peak_v) |
+| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.492 | 1.326 | **1.632** | signoff run (startup.varactor_peak_v) |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99997 | 7.99975 | 7.99998 | signoff run (bank.ratio_min) |
+| Divider ratio, highest of 26 runs | at most 8.01 | 8.00001 | 8.00002 | 8.00002 | signoff run (bank.ratio_max) |
+| DIVOUT at code 0, no sensor (MHz) |  | 403.1 | 397.7 | 407.2 | signoff run (bank.divout_max_mhz) |
+| Shift for 100 fF at code 7 (MHz) | at least 45 | 57.8 | 54.2 | 60.5 | signoff run (sense.shift_mhz) |
+| Lowest reference switch channel, reference out (V) | at least -0.3 | 0.363 | 0.363 | 0.389 | signoff run (sense.ref_channel_min_v) |
+| Enable to 90% amplitude (ns) | at most 50 | 16.2 | 24.2 | 12.1 | signoff run (startup.t90_ns) |
+| Head current to 90% after enable (ns) |  | 0.27 | 0.35 | 0.22 | startup waveforms of that run (startup.head_t90_ns, see below) |
 | Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.535 | 2.468 | 2.605 | signoff run (tran.f_ghz) |
-| Code 7 amplitude (mV) | | 447 | 351 | 519 | signoff run (tran.amp_mv) |
-| Code 7 divider ratio | 7.99 to 8.01 | 8.00000 | 7.99991 | 8.00000 | signoff run (tran.ratio) |
+| Code 7 amplitude (mV) |  | 447 | 351 | 519 | signoff run (tran.amp_mv) |
+| Code 7 divider ratio | 7.99 to 8.01 | 7.99999 | 7.99991 | 8.00000 | signoff run (tran.ratio) |
 | Supply power (mW) | at most 12 at tt | 5.44 | 4.03 | 7.05 | signoff run (tran.power_mw) |
 | Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.16 | 0.15 | 0.22 | signoff run (drift.drift_pct) |
 
 Every figure in the table is from the schematic and was made by one whole
 `signoff run signoff/tultank.toml` of the circuit as committed with this table, run by
 `.ci/run` on a clean clone; the last column names the bench and the figure that it
-printed. The slow-corner amplitude and the fast-corner varactor voltage miss their limits; both stand in
-`signoff/pending` with the reason, and closing them needs the amplitude loop that the
-plan leaves to the corner work. The step DNL under mismatch (step78, 20 fixed-seed
-samples at tt) ranges from -0.045 to -0.023 LSB. The model's agreement and phase noise,
-and every figure of the test-mode sequencer, are not measured yet; they also stand in
+printed. The circuit is still the first cut with its open-loop head. Its amplitude now
+misses the 400 mV row at every corner once the sensor range and TEST mode are counted,
+and its varactors pass 1.6 V at the fast corner; both stand in `signoff/pending`, and
+closing them needs the amplitude loop and a bank with a smaller off share, which are not
+built yet. The smallest amplitudes are in TEST mode at SCODE 0 (274 mV at slow, 373 mV at
+tt) and at 200 fF (299 mV at slow, code 0). The model's agreement and phase noise, the amplitude loop's stability and every
+figure of the test-mode sequencer are not measured yet; they also stand in
 `signoff/pending`.
+
+The bank bench runs 26 transients of 55 ns a corner: codes 0 to 15 at 100 fF, codes 0, 7,
+8 and 15 at 0 fF and 200 fF, and TEST mode at SCODE 0 and 15. Its amplitude, varactor and
+divider-ratio figures take the worst of all 26; the varactor figure is the largest of gate
+to channel, gate to bulk and channel to bulk. Every bench but tran runs at a 4 ps maximum
+step, which reads the frequency 0.1% low against 2 ps (doc/step_study.rst), and the
+frequency extractor refuses a window whose period or envelope still drifts.
 
 At the slow corner, code 15, the bank and start-up benches reach their operating point
 only by ngspice's transient fallback, which `signoff run` notes. The cause is numerical,
 in the r3_cmc rhigh strings of the bank; `doc/failures.rst` gives the run that shows that
 no node floats.
 
-The bank bench runs 17 transients of 60 ns per corner, one after another. In that run,
-with eight benches at once on eight cores, each took 63 to 86 s, about 1.3 s per
-nanosecond of transient, and the bank bench took 22 minutes a corner; the whole run took
-25 minutes.
+In that run the head-current figure read 3.25 ns at tt and 4.80 ns at slow, because the
+extractor took the last sample of the CT current as its final value, and that current
+carries the tank's second harmonic. It now takes the mean of the last 4 ns; the table gives
+the figures that it computes from the same run's waveforms.
+
+The whole `.ci/run` took 28 minutes on 8 cores, of which the benches at every corner
+took 24 minutes and the planted fault about 4. The bank sets the length: 26 runs of 55 ns
+a corner, about a minute each with every core busy.
 
 ## Set-up
 
-The kit, ngspice and `signoff` come with the machine (`PDK_ROOT` names the kit). Python
-packages are in `requirements.txt`.
+The kit, ngspice and `signoff` come with the machine (`PDK_ROOT` names the kit). Every
+make target builds the project's own Python environment in build/venv from
+`requirements.txt` on first use, so a fresh clone needs nothing else.
 
 ```
 make tran CORNER=tt CODE=7 CSENS=100f   # the whole circuit: frequency, amplitude, supply current
@@ -88,18 +105,20 @@ make test                               # extractor tests, then signoff run, the
 | Command | What it does |
 |---|---|
 | `make tran CORNER=slow CODE=7 CSENS=100f` | Whole circuit at one code and sensor: frequency, amplitude, divider ratio, current and power |
-| `make bank CORNER=tt` | Codes 0 to 15 from their own operating points, plus code 0 with no sensor: frequencies, step DNL, amplitude, varactor voltage and divider ratio |
+| `make bank CORNER=tt` | Codes 0 to 15 from their own operating points, the sensor range at codes 0, 7, 8 and 15, and TEST mode at SCODE 0 and 15: frequencies, step DNL, amplitude, varactor voltage, divider ratio and DIVOUT's highest frequency |
 | `make sense`, `make startup`, `make drift` | One bench at `CORNER` |
 | `make step78` | Codes 0, 7, 8 and 15 of one mismatch draw at tt |
 | `make pytest` | Tests of the frequency extractor |
 | `make cases` | Rewrites the extractor's test waveforms in `tests/cases` |
-| `make test` | The CI command |
+| `make test` | The CI command: extractor tests, then `signoff run`, then the pending list |
 
 ## Sign-off
 
 `signoff` is a tool the project needs: `signoff run signoff/tultank.toml` simulates every
 bench at every corner and holds each figure to the specification's limits and to the
-project's own rows. Only a last line of SIGNOFF PASS is signed off. While anything stands
+project's own rows. It also plants the fault in tests/faults (the sensor switch drawn at a
+tenth of its width) in a copy and requires the sensor-shift row to catch it. Only a last
+line of SIGNOFF PASS is signed off. While anything stands
 in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a sign-off.
 
 ## Ports
@@ -126,5 +145,5 @@ in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a sign-of
 | `benches/` | ngspice decks, one a bench, and `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load |
 | `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | Extractor tests; `tests/cases` holds the waveforms they read and their generator |
-| `doc/` | Design review, design failures and the sequencer's rules |
+| `tests/` | Extractor tests; `tests/cases` holds the waveforms they read and their generator, `tests/faults` the planted fault |
+| `doc/` | Design review, design failures, the time-step study and the sequencer's rules |
