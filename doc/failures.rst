@@ -192,3 +192,12 @@ whole sign-off run, against about 0.3 ns before. The extractor took the last sam
 CT current as its final value, and with the kick moved to 1.5 ns that sample landed on a
 peak of the tank's second-harmonic ripple, 2.81 mA against a mean of 2.30 mA. The final
 value is now the mean of the last 4 ns, which gives 0.27 ns at tt from the same waveforms.
+
+Planted fault that stopped the tank
+-----------------------------------
+
+The first planted sensor-switch fault drew the switch 12 um wide. At the slow corner with
+200 fF the tank then barely oscillated (1.8 mV), the extractor refused the run, and
+`signoff run` counted an unreadable row as no catch. At 20 um every corner still met the
+row (45.5 MHz at slow). The fault now draws 15 um, which reads 44.5 MHz at tt, 22.2 MHz at
+slow and 48.7 MHz at fast (sense bench on a patched copy, each corner).

@@ -116,8 +116,8 @@ make test                               # extractor tests, then signoff run, the
 
 `signoff` is a tool the project needs: `signoff run signoff/tultank.toml` simulates every
 bench at every corner and holds each figure to the specification's limits and to the
-project's own rows. It also plants the fault in tests/faults (the sensor switch drawn at a
-tenth of its width) in a copy and requires the sensor-shift row to catch it. Only a last
+project's own rows. It also plants the fault in tests/faults (the sensor switch drawn at
+15 um instead of 120 um) in a copy and requires the sensor-shift row to catch it. Only a last
 line of SIGNOFF PASS is signed off. While anything stands
 in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a sign-off.
 
