@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup loop step78 drift test pytest signoff cases venv
+.PHONY: tran bank sense startup step78 drift test pytest signoff cases venv
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -26,7 +26,7 @@ tran: venv
 bank: venv
 	signoff sim $(CONFIG) bank --corner $(CORNER)
 
-sense startup loop drift: venv
+sense startup drift: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 step78: venv

@@ -75,8 +75,8 @@ def crossings(time, value, level=0.0, edge="rise"):
 
 # SETTLING
 # A window is refused when its two halves differ by more than this. A period drift
-# of 0.1% is about 0.1 LSB of the bank's step, and a 3% envelope drift is a tank
-# still growing with a time constant of a few hundred ns.
+# of 0.1% is about 0.1 LSB of the bank's step, and over 20 cycles a 3% envelope drift is a
+# tank still growing with a time constant of about 130 ns.
 PERIOD_DRIFT = 1e-3
 ENVELOPE_DRIFT = 0.03
 
