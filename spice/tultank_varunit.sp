@@ -2,17 +2,27 @@
 
 * COUPLING CAPACITORS
 * The bottom plates face the tank nodes, so their parasitic adds a fixed load instead of a code-dependent one.
-xcouplep g tankp cap_cmim w=14u l=14u ; 294 fF, about a fifth of the varactor's on capacitance
-xcouplen sd tankn cap_cmim w=14u l=14u
+xcouplep channelp tankp cap_cmim w=14u l=14u ; 294 fF, sets the off share with the varactor's off capacitance
+xcouplen channeln tankn cap_cmim w=14u l=14u
 
-* VARACTOR
-* The device is made wide so that its gate-bulk and junction capacitance take about a third of the swing off an off unit, which already holds VDD.
-xvaractor sd g sd vss sg13_lv_nmos w=72u l=2u ng=36 ; 1.5 pF on, long channel for an on/off ratio near 6
+* VARACTORS
+* Two varactors share the gate, which sits at the differential virtual ground, so each off device carries
+* only its own half of the unit's swing. A single device between the coupling capacitors had its gate held
+* by its own gate-bulk capacitance and took the whole half swing on one junction side.
+xvaractorp channelp g channelp vss sg13_lv_nmos w=252u l=2u ng=126 ; off share 0.31 to 0.35 at tt
+xvaractorn channeln g channeln vss sg13_lv_nmos w=252u l=2u ng=126
+
+* CHANNEL BIAS
+* Each channel takes the SD level through its own resistor, so the two halves stay apart at the tank frequency.
+xbiasp channelp sd vss rhigh w=0.5u l=12u ; about 40 kohm, costs under 2% of the tank loss
+xbiasn channeln sd vss rhigh w=0.5u l=12u
 
 * WIRE LOAD ESTIMATES
 cbottomp tankp vss 2f ; estimate, bottom plate and strap
 cbottomn tankn vss 2f ; estimate, bottom plate and strap
 cgate g vss 1f ; estimate
 csourcedrain sd vss 1f ; estimate
+cchannelp channelp vss 1f ; estimate
+cchanneln channeln vss 1f ; estimate
 
 .ends tultank_varunit

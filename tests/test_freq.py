@@ -104,7 +104,7 @@ def write_run(path, frequency, amplitude, gate, channel):
     """One bank run from the steady sine case, at a frequency and amplitude, with fixed varactor nets."""
     source = freq.read(CASES / "sine_2g5.txt")
     time = source["time"] * 2.5e9 / frequency
-    lines = ["time v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.s0)"]
+    lines = ["time v(tankp) v(tankn) v(divout) v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp)"]
     for t, p, n, d in zip(time, source["v(tankp)"], source["v(tankn)"], source["v(divout)"]):
         tankp, tankn = 0.6 + (p - 0.6) * amplitude / 0.5, 0.6 + (n - 0.6) * amplitude / 0.5
         lines.append(f"{t:.9e} {tankp:.7e} {tankn:.7e} {d:.7e} {gate:.4e} {channel:.4e}")
@@ -155,6 +155,14 @@ def test_bank_amplitude_covers_sensor_range_and_test_mode(tmp_path, capsys, orde
 def test_varactor_peak_counts_channel_to_bulk(tmp_path, capsys):
     write_bank(tmp_path, np.full(16, 0.5), np.full(10, 0.5))
     assert bank_figures(tmp_path, capsys)["varactor_peak_v"] == pytest.approx(1.55)
+
+
+def test_channel_without_its_gate_fails(tmp_path):
+    write_run(tmp_path / "lone.txt", 2.5e9, 0.5, 0.2, 0.0)
+    text = (tmp_path / "lone.txt").read_text().replace("xcore.g0", "xcore.g1", 1)
+    (tmp_path / "lone.txt").write_text(text)
+    with pytest.raises(freq.WaveformError):
+        freq.Run(tmp_path, "lone").varactor_peak()
 
 
 def test_bank_fails_without_its_test_mode_run(tmp_path, capsys):

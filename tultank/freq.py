@@ -172,7 +172,7 @@ def step_dnl(f_low, f_before, f_after, f_high, codes=15):
 # BENCHES
 
 TANKP, TANKN, DIVOUT = "v(tankp)", "v(tankn)", "v(divout)"
-GATE_NET = re.compile(r"(v\(.*)\.g(\d+)\)")
+CHANNEL_NET = re.compile(r"(v\(.*)\.xb(\d+)_\d+\.channel[pn]\)")
 
 
 class Run:
@@ -209,18 +209,18 @@ class Run:
     def varactor_peak(self):
         """Largest voltage on any terminal pair of any varactor whose nets the deck saved.
 
-        Source and drain are tied and the bulk is VSS, so the pairs are gate to channel,
-        gate to bulk and channel to bulk.
+        Each varactor's source and drain form its channel node and its bulk is VSS, so the
+        pairs are gate to channel, gate to bulk and channel to bulk. Bit K's units share gate gK.
         """
         peak = None
         for name in self.columns:
-            gate = GATE_NET.fullmatch(name)
-            if gate:
-                channel = f"{gate.group(1)}.s{gate.group(2)})"
-                if channel not in self.columns:
-                    raise WaveformError(f"{self.name}: {name} saved without {channel}")
-                g, sd = self.columns[name], self.columns[channel]
-                value = max(np.abs(g - sd).max(), np.abs(g).max(), np.abs(sd).max())
+            channel = CHANNEL_NET.fullmatch(name)
+            if channel:
+                gate = f"{channel.group(1)}.g{channel.group(2)})"
+                if gate not in self.columns:
+                    raise WaveformError(f"{self.name}: {name} saved without {gate}")
+                g, ch = self.columns[gate], self.columns[name]
+                value = max(np.abs(g - ch).max(), np.abs(g).max(), np.abs(ch).max())
                 peak = value if peak is None else max(peak, value)
         if peak is None:
             raise WaveformError(f"{self.name}: no varactor nets saved")
