@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift test pytest signoff cases venv
+.PHONY: tran bank sense startup step78 drift crossings test pytest signoff cases venv
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -31,6 +31,16 @@ sense startup drift: venv
 
 step78: venv
 	signoff sim $(CONFIG) step78 --corner tt
+
+# CROSSINGS OF THE RATED RANGES
+# Not part of the CI run; make -j4 crossings, then read build/signoff/crossings/*/spec.
+CROSSINGS := ss_hot_low_supply ss_cold_high_supply ff_hot_low_supply ff_cold_high_supply \
+	tt_high_supply_high_iref ss_high_supply_high_iref ff_high_supply_high_iref ss_passives_best ff_passives_worst
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: venv
+	signoff sim benches/crossings.toml crossing --corner $* --out build/signoff/crossings/$*
 
 # TESTS
 cases: venv

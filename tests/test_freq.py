@@ -241,3 +241,27 @@ def test_head_settle_time_ignores_ripple(tmp_path, phase):
     (tmp_path / "head.txt").write_text("\n".join(lines) + "\n")
     settle = freq.head_settle_time(tmp_path, "head", 1e-9)
     assert 0.25e-9 < settle < 0.3e-9
+
+
+# CROSSINGS
+
+def test_crossing_figures(tmp_path, capsys):
+    runs = {"c0_0": (2.9e9, 0.55), "c0_200f": (2.8e9, 0.5), "c15_0": (2.3e9, 0.5), "c15_200f": (2.25e9, 0.47),
+            "c7_100f": (2.5e9, 0.5), "c7_200f": (2.45e9, 0.5), "t0": (2.85e9, 0.43), "t15": (2.3e9, 0.45)}
+    for name, (frequency, amplitude) in runs.items():
+        write_run(tmp_path / f"cross_{name}.txt", frequency, amplitude, 0.2, 1.4 if name == "c0_0" else 0.0)
+    assert freq.main(["crossing", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["shift_mhz"] == pytest.approx(50, rel=1e-3)
+    assert figures["amp_min_mv"] == pytest.approx(430, rel=2e-3)
+    assert figures["amp_max_mv"] == pytest.approx(550, rel=2e-3)
+    assert figures["varactor_peak_v"] == pytest.approx(1.4)
+    assert figures["divout_max_mhz"] == pytest.approx(362.5, rel=1e-4)
+
+
+def test_crossing_fails_without_a_run(tmp_path, capsys):
+    for name in ["c0_0", "c0_200f", "c15_0", "c15_200f", "c7_100f", "c7_200f", "t0"]:
+        write_run(tmp_path / f"cross_{name}.txt", 2.5e9, 0.5, 0.2, 0.0)
+    assert freq.main(["crossing", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "cross_t15" in capsys.readouterr().err

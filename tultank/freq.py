@@ -324,7 +324,27 @@ def drift(folder, vdd):
     show("drift_pct", 100 * abs(hot - cold) / ((hot + cold) / 2))
 
 
-BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift}
+def crossing(folder, vdd, enable=1e-9):
+    needed = (TANKP, TANKN, DIVOUT)
+    names = ["c0_0", "c0_200f", "c15_0", "c15_200f", "c7_100f", "c7_200f", "t0", "t15"]
+    runs = {name: Run(folder, f"cross_{name}", needed) for name in names}
+
+    show("f_open_ghz", runs["c0_0"].frequency() / 1e9)
+    show("divout_max_mhz", runs["c0_0"].frequency() / 8e6)
+    show("f_code15_200f_ghz", runs["c15_200f"].frequency() / 1e9)
+    show("shift_mhz", (runs["c7_100f"].frequency() - runs["c7_200f"].frequency()) / 1e6)
+    amplitudes = [run.amplitude() for run in runs.values()]
+    show("amp_min_mv", 1e3 * min(amplitudes))
+    show("amp_max_mv", 1e3 * max(amplitudes))
+    show("t90_ns", 1e9 * max(settle_time(run.time, run.tank, enable) for run in runs.values()))
+    show("varactor_peak_v", max(run.varactor_peak() for run in runs.values()))
+    ratios = [run.ratio(vdd) for run in runs.values()]
+    show("ratio_min", min(ratios))
+    show("ratio_max", max(ratios))
+
+
+BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift,
+           "crossing": crossing}
 
 
 def main(argv=None):
