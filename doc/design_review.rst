@@ -6,7 +6,9 @@ through the specification and the plan without simulation. The first found R1 to
 and the plan was fixed before any circuit was drawn. The second found S1 to S5; each
 was then checked by the shortest simulation that could show it. The first cut was then
 read as netlists and waveforms (F1 to F8), and the amplitude-loop plan that answers F3
-was reviewed by hand (L1 to L5). The table keeps the
+was reviewed by hand (L1 to L5). The bank's shared-gate unit, which replaced the first
+cut's single varactor, was reviewed from the specification and the plan alone with
+one-cell benches of the kit's devices (U1 to U5). The table keeps the
 failing case, its severity, the fix and the run that covers it. Figures are from the
 schematic; the runs are named by their bench and corner.
 
@@ -192,3 +194,43 @@ schematic; the runs are named by their bench and corner.
      - Each run restarts from its own operating point at a 4 ps step; the extra runs cover
        codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 55 ns).
      - the CI log's time
+   * - U1
+     - The shared-gate unit at 294 fF coupling switched 1.14 pF (LSB 75 fF), so code 7
+       sat at 2.438 GHz at tt, 38 MHz above the 2.40 GHz floor before any layout
+       parasitic, and the sensor shift at slow fell to 47 MHz.
+     - serious
+     - Unit scaled to 0.9 (265 fF coupling, 114 fingers), which puts code 7 at 2.530 GHz
+       at tt (quick bank run of codes 0, 7 and 15). The sequencer's absolute step
+       limits follow the revised LSB, 65 to 84 fF a cell across corners.
+     - tran.f_ghz (row function_typical) and sense.shift_mhz on the extracted core
+   * - U2
+     - The channel bias (40 kohm into up to 2.5 pF) settles in microseconds after a code
+       or TEST edge: 0.1% of a cell's step in 1.66 us at tt and 2.30 us at slow
+       (one-cell bench). A short wait before the count adds 7.3 us/T_gate LSB to the 0
+       to 1 step at a TEST edge from CODE 15.
+     - serious
+     - The sequencer waits at least 2.5 us at its fastest tester clock, given in tester
+       clocks in its port table. The bank bench starts every code from its own operating
+       point and cannot see this; no transient of several microseconds is in the CI run.
+     - sequencer testbench with the settling delay in the model (not built; pending)
+   * - U3
+     - At slow with reltol 1e-3 a turning-off cell stalled at g 0.51 V for over 5 us in
+       ngspice, a false stuck bit.
+     - minor
+     - Every deck runs with reltol=1e-4 (the configuration's spice options), under which
+       the cell turns off in 0.94 us.
+     - the configuration's options; the one-cell bench at both tolerances
+   * - U4
+     - The head's controlled part sized at TEST mode, SCODE 0 can fall 14 to 27% short at
+       SCODE 15, where code 15 needs 1.27 times the current of code 0 (hand estimate).
+     - minor
+     - Controlled part sized for the larger of the two.
+     - bank.amp_min_mv at slow, which includes TEST mode at SCODE 0 and 15
+   * - U5
+     - When every bit crosses threshold together after a TEST edge, each cell's channel
+       resistance adds loss for some tens of ns (2 to 10 kohm a cell, hand estimate; the
+       kit's quasi-static model cannot show it).
+     - minor
+     - The sequencer's wait includes 100 ns for the crossing and the loop's recovery.
+       The loop has no hold input, so it is not held during the wait.
+     - not covered by a run; hand estimate only

@@ -37,3 +37,10 @@ Rules
 - The testbench runs around the model and includes stuck-bank, reversed-bank and
   constant-frequency DIVOUT cases, and runs at both the slowest and the fastest tester
   clock.
+- After every change of SCODE, and after TEST rises, the sequencer waits at least
+  2.5 us before it opens the gate. The bank's channel bias (40 kohm into up to 2.5 pF a
+  varactor) holds a turning-on cell within 0.1% of its step only after 1.66 us at tt and
+  2.30 us at slow, and the wait also covers about 100 ns in which the crossing cells add
+  loss. The port table gives the wait in tester clocks at the fastest tester clock.
+- The absolute step limits come from the unit cell's step, 65 to 84 fF across corners
+  (one-cell benches of the kit's devices).
