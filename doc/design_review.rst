@@ -201,7 +201,7 @@ schematic; the runs are named by their bench and corner.
      - serious
      - Unit scaled to 0.9 (265 fF coupling, 114 fingers), which puts code 7 at 2.530 GHz
        at tt (quick bank run of codes 0, 7 and 15). The sequencer's absolute step
-       limits follow the revised LSB, 65 to 84 fF a cell across corners.
+       limits follow the cell step, 65 to 84 fF across corners at 294 fF coupling and about 0.9 of that as committed.
      - tran.f_ghz (row function_typical) and sense.shift_mhz on the extracted core
    * - U2
      - The channel bias (40 kohm into up to 2.5 pF) settles in microseconds after a code

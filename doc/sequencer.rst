@@ -42,5 +42,6 @@ Rules
   varactor) holds a turning-on cell within 0.1% of its step only after 1.66 us at tt and
   2.30 us at slow, and the wait also covers about 100 ns in which the crossing cells add
   loss. The port table gives the wait in tester clocks at the fastest tester clock.
-- The absolute step limits come from the unit cell's step, 65 to 84 fF across corners
-  (one-cell benches of the kit's devices).
+- The absolute step limits come from the unit cell's step. One-cell benches of the kit's
+  devices gave 65 to 84 fF across corners at 294 fF coupling; the committed cell, scaled
+  to 0.9, steps by about 0.9 of that.
