@@ -12,9 +12,9 @@ foreach sensor 100f 200f
   alterparam code = 7
   alterparam csens = $sensor
   reset
-  save v(tankp) v(tankn)
+  save v(tankp) v(tankn) v(sensp)
   tran 4p 60n 36n 4p
-  wrdata sense_{$sensor}.txt v(tankp) v(tankn)
+  wrdata sense_{$sensor}.txt v(tankp) v(tankn) v(sensp)
   destroy all
 end
 

@@ -269,8 +269,11 @@ def step78(folder, vdd):
 
 
 def sense(folder, vdd):
-    low, high = Run(folder, "sense_100f"), Run(folder, "sense_200f")
+    low, high = (Run(folder, f"sense_{sensor}", (TANKP, TANKN, "v(sensp)")) for sensor in ("100f", "200f"))
     show("shift_mhz", (low.frequency() - high.frequency()) / 1e6)
+    # SENSN is the TANKN net, so the electrode's DC is the mean of SENSP against TANKN
+    across = low.columns["v(sensp)"] - low.columns[TANKN]
+    show("electrode_dc_mv", 1e3 * np.trapezoid(across, low.time) / (low.time[-1] - low.time[0]))
     reference = Run(folder, "sense_ref")
     show("f_reference_ghz", reference.frequency() / 1e9)
     normal = read(Path(folder) / "sense_code0.txt", ("v(xdut.xsense.refa)", "v(xdut.xsense.refb)"))
