@@ -8,10 +8,13 @@ code centres any electrode baseline. A CML divide-by-8 and a CML-to-CMOS buffer 
 DIVOUT at f/8 for counting. In self-test, TEST swaps the electrode for an on-chip 300 fF
 reference and the bank takes its code from SCODE.
 
-Each bank unit is a cap_cmim, an sg13_lv_nmos inversion varactor and a second cap_cmim
-across the tank. Complementary inverters put plus or minus VDD across the varactor through
-rhigh. Bits of 1, 2, 4 and 8 identical unit cells, with bias strings of 8, 4, 2 and 1 unit
-resistors, give every bit the same Q, so the capacitance steps stay uniform.
+Each bank unit holds two sg13_lv_nmos inversion varactors on one gate, which sits at the
+differential virtual ground. Each varactor's channel is coupled to its own tank node by a
+cap_cmim and biased through its own rhigh, so an off varactor carries about a third of
+the differential peak on top of VDD. Complementary inverters drive the gate and the
+channel bias to opposite rails through rhigh strings. Bits of 1, 2, 4 and 8 identical
+unit cells, with strings of 8, 4, 2 and 1 unit resistors, give every bit the same Q, so
+the capacitance steps stay uniform.
 
 ```
           bench: 2 nH centre-tapped L, Q 10           bench: electrode 200..400 fF + 10 ohm
