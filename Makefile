@@ -2,6 +2,9 @@ CORNER ?= tt
 CODE ?= 7
 CSENS ?= 100f
 CONFIG := signoff/tultank.toml
+CORE := signoff/core.toml
+GDS := build/layout/tultank_core.gds
+EXTRACTED := build/layout/tultank_core.spice
 VENV := build/venv
 
 # The benches' post-processing runs python3 from the project's own environment.
@@ -9,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift crossings test pytest signoff cases venv
+.PHONY: tran bank sense startup step78 drift crossings test pytest signoff cases venv layout gds rules picture
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -20,16 +23,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # DESIGN RUNS
-tran: venv
+tran: venv layout
 	signoff sim $(CONFIG) tran --corner $(CORNER) --at code=$(CODE) --at csens=$(CSENS)
 
-bank: venv
+bank: venv layout
 	signoff sim $(CONFIG) bank --corner $(CORNER)
 
-sense startup drift: venv
+sense startup drift: venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-step78: venv
+step78: venv layout
 	signoff sim $(CONFIG) step78 --corner tt
 
 # CROSSINGS OF THE RATED RANGES
@@ -39,8 +42,28 @@ CROSSINGS := ss_hot_low_supply ss_cold_high_supply ff_hot_low_supply ff_cold_hig
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: venv
+crossing-%: venv layout
 	signoff sim benches/crossings.toml crossing --corner $* --out build/signoff/crossings/$*
+
+# LAYOUT
+# The benches simulate the core through the project's netlist: Magic's extraction with the MOS fingers merged
+# and the varactor junctions mended (tultank/extracted.py). With netlist empty, signoff extract gives Magic's.
+layout: $(GDS) $(EXTRACTED)
+
+gds: $(GDS)
+
+$(GDS): tultank/layout.py spice/tultank_core.sp spice/tultank_pair.sp spice/tultank_varunit.sp spice/tultank_vardrv.sp | venv
+	python3 tultank/layout.py
+
+$(EXTRACTED): $(GDS) tultank/extracted.py spice/tultank_core.sp
+	signoff extract -D netlist= $(CORE) tultank_core
+	python3 -m tultank.extracted build/extracted/tultank_core.spice $@ --schematic spice/tultank_core.sp
+
+rules: $(GDS)
+	python3 -m tultank.rules $(GDS)
+
+picture: $(GDS)
+	python3 doc/core_layout.py
 
 # TESTS
 cases: venv
@@ -49,7 +72,9 @@ cases: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+# The core's own run checks DRC and LVS of the drawn core; the main run simulates every row on its extraction.
+signoff: venv layout
+	signoff run $(CORE) --out build/signoff/core
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest rules signoff

@@ -201,3 +201,39 @@ The first planted sensor-switch fault drew the switch 12 um wide. At the slow co
 `signoff run` counted an unreadable row as no catch. At 20 um every corner still met the
 row (45.5 MHz at slow). The fault now draws 15 um, which reads 44.5 MHz at tt, 22.2 MHz at
 slow and 48.7 MHz at fast (sense bench on a patched copy, each corner).
+
+Varactor junctions in Magic's extraction
+----------------------------------------
+
+Magic gives the first finger of a MOS whose source and drain are one net the whole net's
+Metal1 area and perimeter as its source junction. On a varactor channel of the drawn core
+that was 325 um2 and 1.26 mm against about 98 um2 of real diffusion, and code 0 fell
+from 2.792 to 2.547 GHz at tt, below the 2.60 GHz row. The benches now run on the
+project's netlist of the layout (tultank/extracted.py), which gives such a finger its
+drain values, merges equal fingers in parallel as the schematic draws them with ng, and
+grounds couplings under 0.5 fF. signoff checks that this netlist matches the schematic
+and holds at least half of Magic's capacitance.
+
+Finger-by-finger extraction too slow to simulate
+------------------------------------------------
+
+Magic's netlist of the core holds 4,496 MOS fingers. A code-0 transient on it had not
+finished after 22 minutes. With the fingers merged (113 devices) a code takes 1 to 2
+minutes, and grounding about 700 couplings under 0.5 fF cut one code from 72.6 s to
+49.5 s for a 0.04% change in frequency.
+
+Inner-net probes lost in the extraction
+---------------------------------------
+
+signoff names the flattened nets of the extracted core INSTANCE_NET, so the benches'
+probes of v(xdut.xcore.xb0_1.channelp) found no vector. Each unit's channels now carry a
+net-name label in the layout, and tultank/extracted.py turns INSTANCE_NET back into
+INSTANCE.NET for the schematic's instance names.
+
+MIM top plate left open at a new size
+-------------------------------------
+
+Scaling the coupling capacitor from 14 to 13.3 um left every channel without its MIM in
+LVS, because the kit's PCell insets its TopMetal1 by 0.35 um at that size against
+0.07 um at 14 um, and the strap to the channel ended 0.07 um inside the capacitor's edge.
+The strap now runs 1 um into the capacitor.

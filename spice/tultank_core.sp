@@ -74,8 +74,4 @@ xb3_6 tankp tankn g3 s3 vss tultank_varunit
 xb3_7 tankp tankn g3 s3 vss tultank_varunit
 xb3_8 tankp tankn g3 s3 vss tultank_varunit
 
-* WIRE LOAD ESTIMATES
-ctankp tankp vss 90f ; estimate, tank rails across pair and bank
-ctankn tankn vss 90f ; estimate, tank rails across pair and bank
-
 .ends tultank_core

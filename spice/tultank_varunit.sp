@@ -17,12 +17,4 @@ xvaractorn channeln g channeln vss sg13_lv_nmos w=228u l=2u ng=114
 xbiasp channelp sd vss rhigh w=0.5u l=12u ; about 40 kohm, costs under 2% of the tank loss
 xbiasn channeln sd vss rhigh w=0.5u l=12u
 
-* WIRE LOAD ESTIMATES
-cbottomp tankp vss 2f ; estimate, bottom plate and strap
-cbottomn tankn vss 2f ; estimate, bottom plate and strap
-cgate g vss 1f ; estimate
-csourcedrain sd vss 1f ; estimate
-cchannelp channelp vss 1f ; estimate
-cchanneln channeln vss 1f ; estimate
-
 .ends tultank_varunit
