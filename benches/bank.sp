@@ -9,10 +9,11 @@ set wr_vecnames
 option numdgt=8
 
 * RUN LENGTH
-* A 4 ps step reads 0.1% low against 2 ps at half the time. The last 21 ns hold 4 DIVOUT periods at code 15, 200 fF.
+* A 4 ps step reads 0.1% low against 2 ps at half the time. At slow, code 15, the loop settles only
+* after about 65 ns, so the last 21 ns of a 70 ns run hold it settled and 4 DIVOUT periods at code 15, 200 fF.
 set tstep = 4p
-set tstop = 55n
-set tstart = 34n
+set tstop = 70n
+set tstart = 49n
 set nets = ( v(tankp) v(tankn) v(divout)
 + v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp) v(xdut.xcore.xb0_1.channeln)
 + v(xdut.xcore.g1) v(xdut.xcore.xb1_1.channelp) v(xdut.xcore.xb1_1.channeln) v(xdut.xcore.xb1_2.channelp) v(xdut.xcore.xb1_2.channeln)

@@ -10,7 +10,7 @@ option numdgt=8
 * RUN LENGTH
 * As the bank bench, but saved from the start, so the varactor figure holds start-up too.
 set tstep = 4p
-set tstop = 55n
+set tstop = 70n
 set nets = ( v(tankp) v(tankn) v(divout)
 + v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp) v(xdut.xcore.xb0_1.channeln)
 + v(xdut.xcore.g1) v(xdut.xcore.xb1_1.channelp) v(xdut.xcore.xb1_1.channeln) v(xdut.xcore.xb1_2.channelp) v(xdut.xcore.xb1_2.channeln)

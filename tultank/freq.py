@@ -327,6 +327,74 @@ def drift(folder, vdd):
     show("drift_pct", 100 * abs(hot - cold) / ((hot + cold) / 2))
 
 
+# AMPLITUDE LOOP
+# A step's final value is the mean envelope over the last 4 ns before the next event, and it is
+# refused when the two halves of that span differ by more than 1%, since the overshoot is then
+# measured against a value that is still moving. An excursion under 0.5% is no step.
+STEP_FINAL = 4e-9
+STEP_DRIFT = 0.01
+STEP_SMALLEST = 0.005
+
+
+def step_overshoot(ends, peaks, start, stop):
+    """Overshoot of the envelope after a step at start, as a share of its first excursion.
+
+    The excursion is the largest deviation from the final value; the overshoot is the largest
+    deviation past the final value on the other side, after the excursion.
+    """
+    window = (ends > start) & (ends <= stop)
+    if window.sum() < 10:
+        raise WaveformError(f"{window.sum()} periods between {start * 1e9:.3g} ns and {stop * 1e9:.3g} ns, too few for a step")
+    ends, peaks = ends[window], peaks[window]
+    last = ends >= stop - STEP_FINAL
+    halves = [last & (ends < stop - STEP_FINAL / 2), ends >= stop - STEP_FINAL / 2]
+    if not all(half.any() for half in halves):
+        raise WaveformError("too few periods to judge the final value of a step")
+    first, second = (peaks[half].mean() for half in halves)
+    final = peaks[last].mean()
+    if abs(second - first) > STEP_DRIFT * final:
+        raise WaveformError(f"the amplitude still moves by {100 * (second - first) / final:.3g}% "
+                            f"before {stop * 1e9:.3g} ns (not settled)")
+    deviation = peaks - final
+    index = int(np.argmax(np.abs(deviation)))
+    excursion = deviation[index]
+    if abs(excursion) < STEP_SMALLEST * final:
+        raise WaveformError(f"no step after {start * 1e9:.3g} ns")
+    beyond = -np.sign(excursion) * deviation[index:]
+    return max(0.0, float(beyond.max())) / abs(excursion)
+
+
+def edges_of(time, value, level):
+    """Times at which value passes level, either way, in order."""
+    return np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
+
+
+def loop(folder, vdd):
+    overshoots, lowest, highest, peaks_v = [], [], [], []
+    for code, logic in ((0, "v(test)"), (15, "v(code3)")):
+        run = Run(folder, f"loop_c{code}", (TANKP, TANKN, "v(mark)", logic))
+        ends, peaks = envelope(run.time, run.tank)
+        mark = edges_of(run.time, run.columns["v(mark)"], 0.5)
+        logic_edges = edges_of(run.time, run.columns[logic], vdd / 2)
+        if len(mark) != 2 or len(logic_edges) != 2 or not mark[1] < logic_edges[0]:
+            raise WaveformError(f"{run.name}: expected a load step in and out, then two logic edges")
+        for name, start, stop in (("in", mark[0], mark[1]), ("out", mark[1], logic_edges[0])):
+            share = step_overshoot(ends, peaks, start, stop)
+            show(f"overshoot_c{code}_{name}_pct", 100 * share)
+            overshoots.append(share)
+        after = ends > logic_edges[0]
+        if after.sum() < 10:
+            raise WaveformError(f"{run.name}: too few periods after the logic edges")
+        lowest.append(peaks[after].min())
+        highest.append(peaks[after].max())
+        show(f"amp_c{code}_mv", 1e3 * peaks[(ends > mark[0] - STEP_FINAL) & (ends <= mark[0])].mean())
+        peaks_v.append(run.varactor_peak())
+    show("overshoot_pct", 100 * max(overshoots))
+    show("amp_min_edges_mv", 1e3 * min(lowest))
+    show("amp_max_edges_mv", 1e3 * max(highest))
+    show("varactor_peak_v", max(peaks_v))
+
+
 def crossing(folder, vdd, enable=1e-9):
     needed = (TANKP, TANKN, DIVOUT)
     names = ["c0_0", "c0_200f", "c15_0", "c15_200f", "c7_100f", "c7_200f", "t0", "t15"]
@@ -347,7 +415,7 @@ def crossing(folder, vdd, enable=1e-9):
 
 
 BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift,
-           "crossing": crossing}
+           "loop": loop, "crossing": crossing}
 
 
 def main(argv=None):
