@@ -237,3 +237,36 @@ Scaling the coupling capacitor from 14 to 13.3 um left every channel without its
 LVS, because the kit's PCell insets its TopMetal1 by 0.35 um at that size against
 0.07 um at 14 um, and the strap to the channel ended 0.07 um inside the capacitor's edge.
 The strap now runs 1 um into the capacitor.
+
+Amplitude loop, second draft
+----------------------------
+
+The second draft of the loop met these failures, each in a scratch run of the whole
+circuit on the schematic, before it settled as committed.
+
+- The OTA, enabled by its tail at release, pulled the control down for about 20 ns,
+  because its sourcing side lags its sinking side by two mirrors. The amplitude rang
+  476, 346 and 473 mV (slow, TEST at SCODE 0, 200 fF). The OTA now runs all the time
+  and is parked on the preset until release.
+- One switch served both the OTA's park and the integrator's preset, and the OTA's
+  18 uA through it lifted the integrator by 0.16 V at slow. They have separate switches.
+- A symmetrical OTA left -7 mV of error at slow and +18 mV at fast with the integrator
+  stopped. A five-transistor OTA whose mirror runs at the converter's current density
+  replaced it.
+- A minimum-length controlled part moved its ratio to the control diode from 16 at slow
+  to 34 at fast, so the fast preset gave 824 mV at start-up and 1.611 V on a varactor.
+  Its fingers are now 0.5 um long, as in the fixed part.
+- A weak-inversion converter made the fast preset about three times its design value,
+  and the railed OTA output kicked the integrator at release to 905 mV. The converter
+  now runs in moderate inversion at 1 um.
+- At slow, code 15, the preset amplitude (194 to 227 mV) never reached the release
+  tap, so the loop stayed at its preset. A timer of about 8 ns at tt and 15 ns at slow
+  now releases the integrator if the detector has not. A 4 ns timer released it at fast
+  before code 0 had grown, and the windup gave 840 mV and 1.616 V.
+- A fast down path into the control diode could not slew the head's 2 pF of gate, so
+  fast start-up peaked at 764 mV. The fast path is now a rectified shunt from CT to VSS.
+- At slow, code 15 with 0 fF and 100 fF, the released integrator winds up while the
+  tank grows on a preset of about 2.07 mA against the 3.2 mA needed, and the amplitude
+  settles only after about 65 ns. The bank's runs were lengthened from 55 to 70 ns for
+  it. A higher preset at slow would raise it at fast too, where 3.06 mA already peaks at
+  723 mV and 1.564 V on a varactor.
