@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift crossings test pytest signoff cases venv layout gds rules picture
+.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -29,7 +29,7 @@ tran: venv layout
 bank: venv layout
 	signoff sim $(CONFIG) bank --corner $(CORNER)
 
-sense startup drift: venv layout
+sense startup drift loop: venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 step78: venv layout

@@ -1,11 +1,12 @@
 tultank loop: small load steps with the amplitude loop closed at codes 0 and 15, then TEST and code edges while running
 .include benches/parts.inc
-.param rstep=10k
+.param rstep=3.3k
 
 * LOAD STEP
-* A bench switch puts rstep across the tank from 40 ns to 60 ns, about 3% of the tank's loss. With the
-* integrator the amplitude returns to the set point, so each edge shows the loop's recovery.
-vmark mark 0 pulse(0 1 40n 100p 100p 20n 1)
+* A bench switch puts rstep across the tank from 50 ns to 80 ns, about 10% of the tank's loss. With the
+* integrator the amplitude returns to the set point, so each edge shows the loop's recovery. A 3% step
+* moved the amplitude by only 2% at slow, code 15, where the loop's own wander of 1% then set the figure.
+vmark mark 0 pulse(0 1 50n 100p 100p 30n 1)
 sstep tankp stepside mark 0 loadswitch
 rstep stepside tankn {rstep}
 .model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -27,21 +28,21 @@ set nets = ( v(tankp) v(tankn) v(mark) v(test) v(code3)
 * TEST at SCODE 0 takes the most current, so leaving it is the largest upward step.
 alterparam code = 0
 reset
-alter @vtest[pwl] = [ 0 0 80n 0 80.1n $&high 100n $&high 100.1n 0 ]
+alter @vtest[pwl] = [ 0 0 110n 0 110.1n $&high 130n $&high 130.1n 0 ]
 save $nets
-tran 4p 120n 0 4p
+tran 4p 150n 0 4p
 wrdata loop_c0.txt $nets
 destroy all
 
 * CODE 15, THEN A JUMP TO 0 AND BACK
 alterparam code = 15
 reset
-alter @vcode0[pwl] = [ 0 $&high 80n $&high 80.1n 0 100n 0 100.1n $&high ]
-alter @vcode1[pwl] = [ 0 $&high 80n $&high 80.1n 0 100n 0 100.1n $&high ]
-alter @vcode2[pwl] = [ 0 $&high 80n $&high 80.1n 0 100n 0 100.1n $&high ]
-alter @vcode3[pwl] = [ 0 $&high 80n $&high 80.1n 0 100n 0 100.1n $&high ]
+alter @vcode0[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
+alter @vcode1[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
+alter @vcode2[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
+alter @vcode3[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
 save $nets
-tran 4p 120n 0 4p
+tran 4p 150n 0 4p
 wrdata loop_c15.txt $nets
 .endc
 .end

@@ -9,8 +9,9 @@ read as netlists and waveforms (F1 to F8), and the amplitude-loop plan that answ
 was reviewed by hand (L1 to L5). The bank's shared-gate unit, which replaced the first
 cut's single varactor, was reviewed from the specification and the plan alone with
 one-cell benches of the kit's devices (U1 to U5). The table keeps the
-failing case, its severity, the fix and the run that covers it. Figures are from the
-schematic; the runs are named by their bench and corner.
+failing case, its severity, the fix and the run that covers it. Figures up to U5 are
+from the schematic; later ones (the crossings, the loop's edges) are from the extracted
+core. The runs are named by their bench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +76,8 @@ schematic; the runs are named by their bench and corner.
        the MSB cannot prevent it. With the off varactor carrying about 0.63 of the swing,
        1.6 V at 1.32 V leaves room for only 0.44 V of amplitude, against the 0.40 V row.
      - serious
-     - Confirmed: 1.69 V at fast, code 8 (bank), and 1.63 V in start-up. Still open.
-       Closing it needs an amplitude loop with its control held while EN is low, and a
-       smaller varactor share so the window between 0.40 V and the 1.6 V limit is wide
-       enough for the loop's accuracy.
+     - Confirmed: 1.69 V at fast, code 8 (bank), and 1.63 V in start-up. Closed by the
+       shared-gate unit (off share about 0.31) and the amplitude loop (F3).
      - bank.varactor_peak_v and startup.varactor_peak_v at every corner
    * - S2
      - The self-test passes a bank that does not switch, a bank of reversed polarity and
@@ -114,25 +113,26 @@ schematic; the runs are named by their bench and corner.
        loss drops the amplitude to 301 mV at slow.
      - serious
      - The bank bench now runs codes 0, 7, 8 and 15 at 0 fF and 200 fF as well as every
-       code at 100 fF. At tt the first cut gives 372 mV at code 0 with 200 fF (bank at
-       tt, 55 ns runs). The design fix is F3, not built yet.
-     - bank.amp_min_mv at every corner (row amplitude, pending)
+       code at 100 fF. At tt the first cut gave 372 mV at code 0 with 200 fF (bank at
+       tt, 55 ns runs). The amplitude loop (F3) holds every run near 0.45 VDD.
+     - bank.amp_min_mv at every corner (row amplitude)
    * - F2
      - The safe-operating-area figure read gate to channel only, and missed the
        substrate and the high-supply crossings.
      - serious
      - tultank.freq takes the largest of gate to channel, gate to bulk and channel to
        bulk on every varactor net that the bench saves, over every run of the bank,
-       including 0 fF. The crossings are not run yet.
-     - bank.varactor_peak_v and startup.varactor_peak_v (project rows, pending at fast)
+       including 0 fF. The crossings are run by `make crossings` and recorded in
+       doc/crossings.rst (1.592 V at worst, ff, 1.32 V, 85 C, worst-case passives); one
+       crossing found no operating point and stays pending.
+     - bank.varactor_peak_v and startup.varactor_peak_v (project rows); the crossing record
    * - F3
      - No open-loop head meets the amplitude floor and the varactor ceiling together.
      - serious
-     - Amplitude loop and a bank with a smaller off share. Not built yet: a first draft of
-       the loop did not reach its set point, and a retargeted unit was tried in scratch
-       runs only (see the design failures).
+     - Amplitude loop set at 0.45 VDD (set point from a string of like rhigh units) and
+       the shared-gate unit with an off share of about 0.31, so the window at 1.32 V is
+       0.40 to about 0.85 V against the loop's 0.59 V.
      - bank.amp_min_mv, bank.varactor_peak_v, startup.varactor_peak_v, loop.overshoot_pct
-       (all pending)
    * - F4
      - `make test` ran pytest on the system Python, which has no pytest.
      - serious
@@ -143,7 +143,9 @@ schematic; the runs are named by their bench and corner.
      - The sign-off run had outgrown its time, set by the bank at 2 ps.
      - serious
      - A step study at tt, code 7 chose 4 ps (0.10% low, 2.2 times faster than 2 ps).
-       The bank runs 26 transients of 55 ns.
+       The bank runs 26 transients of 70 ns, since the loop at slow, code 15 settles only
+       after about 65 ns. With the extracted core and the loop bench the whole run no
+       longer fits 25 minutes; the README gives the CI time.
      - the step study in doc/step_study.rst, and the CI log's time
    * - F6
      - The extractor accepted a window whose envelope was still growing.
@@ -169,30 +171,35 @@ schematic; the runs are named by their bench and corner.
    * - L1
      - A fixed preset with a free integrator overshoots at fast or starts slowly at slow.
      - serious
-     - Integrator held until the detector reaches half the set point, with a fast
-       proportional down path. Not built yet.
-     - startup.t90_ns, startup.varactor_peak_v, loop.overshoot_pct (pending)
+     - Integrator preset while EN is low and released when the detector reaches half the
+       set point, or by a timer of about 8 ns (15 ns at slow) where a heavy code at slow
+       never reaches it on the preset. A rectified shunt from CT is the fast down path.
+     - startup.t90_ns, startup.varactor_peak_v, loop.overshoot_pct
    * - L2
      - The head's controlled part runs out of headroom at slow in TEST mode.
      - serious
-     - Controlled part sized for its largest current at the fixed part's density. Not
-       built yet.
-     - bank.amp_min_mv at slow with TEST mode (pending)
+     - Controlled part of 32 fingers at 0.5 um, fed from a control diode that the loop's
+       converter sinks, so the large gate sits on a low-impedance node.
+     - bank.amp_min_mv at slow with TEST mode
    * - L3
      - A replica follower on CT has no headroom.
      - serious
-     - Detector AC coupled onto a bias near VDD/2, replica at the same bias. Not built yet.
-     - bank.amp_min_mv and bank.varactor_peak_v at every corner (pending)
+     - Detector AC coupled onto a bias at VDD/2, replica at the same bias, current
+       density and body bias, and couplers from CT give the set point the tank's
+       common-mode charge so both move together.
+     - bank.amp_min_mv and bank.varactor_peak_v at every corner and crossing
    * - L4
      - Leaving TEST or jumping codes at fast passes 1.6 V while the loop settles.
      - serious
-     - The fast down path acts at every edge. Not built yet.
-     - loop bench (not built; pending)
+     - The fast down path acts at every edge. TEST falling at slow, code 0 peaks near
+       0.74 V, which holds every varactor pair under 1.6 V, and TEST rising dips the
+       amplitude below 400 mV for some nanoseconds, which the sequencer's wait covers.
+     - loop.varactor_peak_v and loop.amp_min_edges_mv at every corner
    * - L5
      - The bank bench with a loop would take about an hour a corner.
      - serious
      - Each run restarts from its own operating point at a 4 ps step; the extra runs cover
-       codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 55 ns).
+       codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 70 ns).
      - the CI log's time
    * - U1
      - The shared-gate unit at 294 fF coupling switched 1.14 pF (LSB 75 fF), so code 7

@@ -270,3 +270,16 @@ circuit on the schematic, before it settled as committed.
   settles only after about 65 ns. The bank's runs were lengthened from 55 to 70 ns for
   it. A higher preset at slow would raise it at fast too, where 3.06 mA already peaks at
   723 mV and 1.564 V on a varactor.
+
+Loop ringing at the slow corner
+-------------------------------
+
+On the extracted core the loop bench at slow gave 30.6% overshoot at code 15, over the
+20% row, with 0.4 pF of integrator and 7.5 kohm for its zero. The 3% load step of that
+bench moved the amplitude by only 2%, which the loop's own wander of about 1% then
+swamped, so the step was raised to about 10% of the tank's loss and the events spaced
+30 ns apart. The ringing stayed (32.4%, loop at slow). A larger zero resistor made it
+worse (15 kohm did not settle within 1% in 30 ns, and 22 kohm rang between 270 and
+630 mV), because it raised the proportional gain and the crossover. 3.7 kohm alone gave
+23.4%, 0.8 pF alone 17.2%, and both together 1.4% (loop at slow, scratch copies), which
+is the committed choice.

@@ -145,8 +145,8 @@ xmirror_s error_out error_s vss vss sg13_lv_nmos w=2.5u l=1u
 cerror_out error_out vss 5f  ; wire load estimate
 xconnect_n error_out release integ vss sg13_lv_nmos w=1u l=0.13u
 xconnect_p error_out release_bar integ vdd sg13_lv_pmos w=2u l=0.13u
-xzero integ integ_cap vss rhigh w=0.5u l=2.6u  ; 7.5 kohm, its zero cancels the head's control pole
-xintegrator integ_cap vss cap_cmim w=16u l=16u  ; 0.4 pF
+xzero integ integ_cap vss rhigh w=0.5u l=1.3u  ; 3.7 kohm, zero at 54 MHz
+xintegrator integ_cap vss cap_cmim w=22.6u l=22.6u  ; 0.8 pF, sets the loop's crossover at slow, code 15
 cinteg integ vss 10f  ; wire load estimate
 
 * CONTROL CURRENT
