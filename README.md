@@ -48,7 +48,64 @@ dummy units at both ends. Every bench simulates the core from its extracted layo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `.ci/run` on a clean clone of the commit that added
+this table's circuit, with an empty HOME: `signoff run signoff/tultank.toml` simulated
+every bench at every corner on the extracted core (`make layout`), with the other blocks
+from their schematics. `signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns
+one bench. Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case
+R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every limit is met.
+
+| Figure | Limit | tt | slow | fast | Run (figure) |
+|---|---|---|---|---|---|
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.879 | 2.825 | 2.937 | bank.f_code0_ghz |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.243 | 2.166 | 2.330 | bank.f_code15_ghz |
+| Worst step DNL (LSB) | at most 0.5 | 0.0036 | 0.0041 | 0.0032 | bank.dnl_worst_lsb |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0051 to 0.0102 | | | step78.dnl_lsb |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 524 | 468 | 581 | bank.amp_min_mv |
+| Largest amplitude over the 26 bank runs (mV) |  | 543 | 484 | 603 | bank.amp_max_mv |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.359 | 1.234 | 1.485 | bank.varactor_peak_v |
+| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.402 | 1.253 | 1.542 | startup.varactor_peak_v |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99996 | 7.99992 | 7.99997 | bank.ratio_min |
+| Divider ratio, highest of 26 runs | at most 8.01 | 8.00000 | 7.99999 | 8.00001 | bank.ratio_max |
+| DIVOUT at code 0, no sensor (MHz) |  | 371.1 | 363.7 | 379.0 | bank.divout_max_mhz |
+| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 0.81 | 1.45 | 2.31 | loop.overshoot_pct |
+| Lowest amplitude after the TEST and code edges (mV) |  | 160 | 158 | 268 | loop.amp_min_edges_mv |
+| Highest amplitude after the TEST and code edges (mV) |  | 709 | 627 | 741 | loop.amp_max_edges_mv |
+| Largest varactor terminal-pair voltage, loop bench (V) | at most 1.6 | 1.402 | 1.258 | 1.542 | loop.varactor_peak_v |
+| Shift for 100 fF at code 7 (MHz) | at least 45 | 54.7 | 50.3 | 59.3 | sense.shift_mhz |
+| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -316 | -409 | -241 | sense.electrode_dc_mv |
+| Lowest reference switch channel, reference out (V) | at least -0.3 | 0.372 | 0.345 | 0.405 | sense.ref_channel_min_v |
+| Enable to 90% amplitude (ns) | at most 50 | 14.3 | 22.6 | 10.5 | startup.t90_ns |
+| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.527 | 2.455 | 2.604 | tran.f_ghz |
+| Code 7 amplitude (mV) |  | 531 | 474 | 588 | tran.amp_mv |
+| Code 7 divider ratio | 7.99 to 8.01 | 7.99997 | 7.99994 | 7.99999 | tran.ratio |
+| Supply power (mW) | at most 12 at tt | 5.28 | 4.19 | 6.78 | tran.power_mw |
+| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.061 | 0.057 | 0.100 | drift.drift_pct |
+
+The loop holds the amplitude at 0.44 to 0.45 VDD over every code, the sensor range and
+TEST mode, so the amplitude and varactor rows that the open-loop first cut missed are
+now met with margin. The loop's overshoot is read after a bench switch puts about 10% of
+the tank's loss across it for 30 ns: it is the excursion past the final value as a share
+of the first excursion, at each of the two edges. TEST rising briefly pulls the amplitude
+below 400 mV (158 mV at slow) while the reference path's bias settles, and TEST falling
+peaks at 741 mV at fast; the sequencer's wait after each edge covers both. The
+start-up bench's head-current figure (startup.head_t90_ns) now includes the loop's own
+settling of the controlled part, so it is printed but not compared with the first cut.
+
+The drawn core passes the kit's DRC and LVS (`signoff run signoff/core.toml`, 93,551 um2)
+and the project's own LU.b and wide-metal spacing measurement (`make rules`, no
+violation). Its switched range at 2.5 GHz is 850 to 1091 fF over the corners (core.span_ff,
+against 810 fF). The crossings of the rated ranges are in `doc/crossings.rst`.
+
+At the slow corner some operating points are reached only by ngspice's transient
+fallback, which `signoff run` notes for the bank, sense, tran and drift benches.
+`doc/failures.rst` gives the earlier run that showed no node floats in the schematic.
+
+The bank sets the run's length: 26 transients of 70 ns a corner on the extracted core,
+about 45 minutes each. The whole `.ci/run` (commit a98b60b, 8 cores) took
+53.6 minutes, of which the tultank sign-off's benches took 45 minutes and its planted
+fault 7. That is over the 25 minutes that the design review set, and it stands in
+`signoff/pending`.
 
 ## Set-up
 
