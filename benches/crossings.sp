@@ -7,10 +7,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Magic leaves a small floating piece beside every rhigh of the drawn core, and at ss, -20 C, 1.32 V the
-* operating point at codes 0 and 7 found those nodes singular. A 1e12 ohm shunt on every node settles them.
-option rshunt=1e12
-
 * RUN LENGTH
 * As the bank bench, but saved from the start, so the varactor figure holds start-up too.
 set tstep = 4p

@@ -82,7 +82,7 @@ R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every limit is m
 | Supply power (mW) | at most 12 at tt | 5.28 | 4.19 | 6.78 | tran.power_mw |
 | Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.061 | 0.057 | 0.100 | drift.drift_pct |
 
-The loop holds the amplitude at 0.44 to 0.45 VDD over every code, the sensor range and
+The loop holds the amplitude at 0.43 to 0.46 VDD over every code, the sensor range and
 TEST mode, so the amplitude and varactor rows that the open-loop first cut missed are
 now met with margin. The loop's overshoot is read after a bench switch puts about 10% of
 the tank's loss across it for 30 ns: it is the excursion past the final value as a share
