@@ -9,11 +9,11 @@ set wr_vecnames
 option numdgt=8
 
 * RUN LENGTH
-* A 4 ps step reads 0.1% low against 2 ps at half the time. At slow, code 15, the loop settles only
-* after about 65 ns, so the last 21 ns of a 70 ns run hold it settled and 4 DIVOUT periods at code 15, 200 fF.
-set tstep = 4p
-set tstop = 70n
-set tstart = 49n
+* Trapezoidal at 8 ps reads 0.1% low against 2 ps at a quarter of the time. The loop settles by
+* about 40 ns at slow, code 15, so the last 21 ns of a 55 ns run hold it settled and 4 DIVOUT periods at code 15, 200 fF.
+set tstep = 8p
+set tstop = 55n
+set tstart = 34n
 set nets = ( v(tankp) v(tankn) v(divout)
 + v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp) v(xdut.xcore.xb0_1.channeln)
 + v(xdut.xcore.g1) v(xdut.xcore.xb1_1.channelp) v(xdut.xcore.xb1_1.channeln) v(xdut.xcore.xb1_2.channelp) v(xdut.xcore.xb1_2.channeln)

@@ -9,7 +9,7 @@ option numdgt=8
 
 * RUN LENGTH
 * As the bank bench, but saved from the start, so the varactor figure holds start-up too.
-set tstep = 4p
+set tstep = 8p
 set tstop = 70n
 set nets = ( v(tankp) v(tankn) v(divout)
 + v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp) v(xdut.xcore.xb0_1.channeln)

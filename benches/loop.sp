@@ -30,7 +30,7 @@ alterparam code = 0
 reset
 alter @vtest[pwl] = [ 0 0 110n 0 110.1n $&high 130n $&high 130.1n 0 ]
 save $nets
-tran 4p 150n 0 4p
+tran 8p 150n 0 8p
 wrdata loop_c0.txt $nets
 destroy all
 
@@ -42,7 +42,7 @@ alter @vcode1[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
 alter @vcode2[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
 alter @vcode3[pwl] = [ 0 $&high 110n $&high 110.1n 0 130n 0 130.1n $&high ]
 save $nets
-tran 4p 150n 0 4p
+tran 8p 150n 0 8p
 wrdata loop_c15.txt $nets
 .endc
 .end

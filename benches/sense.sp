@@ -13,7 +13,7 @@ foreach sensor 100f 200f
   alterparam csens = $sensor
   reset
   save v(tankp) v(tankn) v(sensp)
-  tran 4p 60n 36n 4p
+  tran 8p 60n 36n 8p
   wrdata sense_{$sensor}.txt v(tankp) v(tankn) v(sensp)
   destroy all
 end
@@ -24,7 +24,7 @@ alterparam test = 1
 alterparam scode = 7
 reset
 save v(tankp) v(tankn)
-tran 4p 60n 36n 4p
+tran 8p 60n 36n 8p
 wrdata sense_ref.txt v(tankp) v(tankn)
 destroy all
 
@@ -34,7 +34,7 @@ alterparam scode = 0
 alterparam code = 0
 reset
 save v(tankp) v(tankn) v(xdut.xsense.refa) v(xdut.xsense.refb)
-tran 4p 60n 36n 4p
+tran 8p 60n 36n 8p
 wrdata sense_code0.txt v(tankp) v(tankn) v(xdut.xsense.refa) v(xdut.xsense.refb)
 .endc
 .end

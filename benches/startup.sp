@@ -19,7 +19,7 @@ foreach code 0 15
     alterparam csens = $sensor
     reset
     save $nets i(vct)
-    tran 4p 70n 0 4p
+    tran 8p 70n 0 8p
     wrdata start_c{$code}_{$sensor}.txt $nets
     wrdata start_head_c{$code}_{$sensor}.txt i(vct)
     destroy all

@@ -12,7 +12,7 @@ foreach code 0 7 8 15
   alterparam code = $code
   reset
   save v(tankp) v(tankn)
-  tran 4p 55n 34n 4p
+  tran 8p 55n 34n 8p
   wrdata step_c{$code}.txt v(tankp) v(tankn)
   destroy all
 end

@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(tankp) v(tankn) v(divout) i(vsupply)
-tran 2p 60n 36n 2p
+tran 4p 60n 36n 4p
 wrdata tran.txt v(tankp) v(tankn) v(divout) i(vsupply)
 .endc
 .end

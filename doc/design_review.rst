@@ -142,10 +142,9 @@ core. The runs are named by their bench and corner.
    * - F5
      - The sign-off run had outgrown its time, set by the bank at 2 ps.
      - serious
-     - A step study at tt, code 7 chose 4 ps (0.10% low, 2.2 times faster than 2 ps).
-       The bank runs 26 transients of 70 ns, since the loop at slow, code 15 settles only
-       after about 65 ns. With the extracted core and the loop bench the whole run no
-       longer fits 25 minutes; the README gives the CI time.
+     - A step study at tt, code 7 chose trapezoidal integration at 8 ps (0.10% low, four
+       times faster than gear at 2 ps). The bank runs 26 transients of 55 ns, since the
+       loop settles by about 40 ns at slow, code 15. The README gives the CI time.
      - the step study in doc/step_study.rst, and the CI log's time
    * - F6
      - The extractor accepted a window whose envelope was still growing.
@@ -198,8 +197,8 @@ core. The runs are named by their bench and corner.
    * - L5
      - The bank bench with a loop would take about an hour a corner.
      - serious
-     - Each run restarts from its own operating point at a 4 ps step; the extra runs cover
-       codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 70 ns).
+     - Each run restarts from its own operating point at an 8 ps trapezoidal step; the
+       extra runs cover codes 0, 7, 8 and 15 and SCODE 0 and 15 only (26 runs of 55 ns).
      - the CI log's time
    * - U1
      - The shared-gate unit at 294 fF coupling switched 1.14 pF (LSB 75 fF), so code 7

@@ -47,7 +47,7 @@ tultank.freq over the 20 tank cycles before each stop time. The circuit was the 
      - -0.180%
      - 54 s
 
-We take 4 ps for every bench but tran, which keeps 2 ps for the main function figure.
+With gear integration we took 4 ps for every bench but tran, which kept 2 ps for the main function figure.
 The error grows as the square of the step and is the same at every code, so it cancels in
 the step DNL and in the sensor shift, and it reads the frequency 0.1% low. That is
 2.6 MHz at code 0, well inside the margin of code 0 over its 2.60 GHz limit, and it
@@ -59,3 +59,57 @@ open-loop amplitude still creeps by 0.6%. The slow corner takes up to 24 ns to r
 measured over its last 21 ns, which hold four DIVOUT periods at code 15 with 200 fF. The extractor
 refuses a window whose period or envelope drifts between its halves (0.1% and 3%), so a
 run that has not settled fails instead of giving a figure.
+
+Trapezoidal integration
+-----------------------
+
+Gear integration damps the tank and pulls its frequency down, so the step had to stay
+small. Trapezoidal integration keeps the phase. We reran the study on the extracted core
+with the amplitude loop, at tt, code 7, 100 fF, with 40 ns runs read from 28 ns (one run
+each, five at a time on a machine shared with other ngspice runs).
+
+.. list-table:: Frequency and wall time against the method and the step
+   :header-rows: 1
+
+   * - Method and step
+     - Frequency (GHz)
+     - Error
+     - Wall time
+   * - gear, 2 ps
+     - 2.52676
+     - reference
+     - 123 s
+   * - gear, 4 ps
+     - 2.52421
+     - -0.101%
+     - 69 s
+   * - gear, 8 ps
+     - 2.51425
+     - -0.495%
+     - 41 s
+   * - trapezoidal, 4 ps
+     - 2.52676
+     - 0.000%
+     - 56 s
+   * - trapezoidal, 6 ps
+     - 2.52570
+     - -0.042%
+     - 42 s
+   * - trapezoidal, 8 ps
+     - 2.52420
+     - -0.101%
+     - 31 s
+
+Trapezoidal at 8 ps reads exactly as gear did at 4 ps, in less than half the time, and
+trapezoidal at 4 ps reads as gear at 2 ps. We take trapezoidal for every bench, at 8 ps,
+and at 4 ps for the tran bench's main function figure. The two worst bank runs agree
+with gear at 4 ps over their last 21 ns (55 ns runs from the operating point):
+
+- slow, code 15, 200 fF: 2.13094 GHz, 469.1 mV and ratio 8.0000 by both methods;
+- fast, code 0, 0 fF: 3.03176 against 3.03174 GHz, 606.4 against 606.5 mV, and a
+  varactor peak of 1.5601 against 1.5603 V over the whole run.
+
+With the loop's integrator at 0.8 pF and its 3.7 kohm zero, the slow corner's code 15
+settles by about 40 ns (469 mV from 40 ns on, 200 fF), so the bank's runs are back at
+55 ns and are read over their last 21 ns.
+
