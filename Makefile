@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture
+.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture testmode reset flow
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -64,6 +64,17 @@ rules: $(GDS)
 
 picture: $(GDS)
 	python3 doc/core_layout.py
+
+# SEQUENCER
+# The testbench plays the model's TEST-mode frequencies from tultank/model_test_mode.json.
+testmode: venv
+	python3 tests/testmode/run_testmode.py
+
+reset:
+	sh tests/reset/run_reset.sh
+
+flow:
+	python3 flow/run_flow.py
 
 # TESTS
 cases: venv

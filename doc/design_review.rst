@@ -39,9 +39,10 @@ core. The runs are named by their bench and corner.
      - One fixed count window cannot judge uniform capacitance steps, because the count
        step moves as f^3.
      - serious
-     - The sequencer keeps all 16 counts and judges 1/N^2 steps against their mean.
-       The sequencer is not built yet.
-     - testmode bench (not built; on the pending list)
+     - The sequencer keeps all 16 counts and judges 1/N^2 steps against their mean
+       with a 1024-clock gate and a 16-bit counter.
+     - testmode bench: steps 0-1 and 14-15 planted 0.6 LSB off are flagged at their step
+       and 0.4 LSB off are not (rows testmode_failures and testmode_steps)
    * - R4
      - Enabling the head at its source kicks its filtered gate, and the gate recovers
        only after more than 100 ns.
@@ -84,10 +85,10 @@ core. The runs are named by their bench and corner.
        a dead tank, because it only compares steps with their mean and a CML divider runs
        free without input.
      - serious
-     - Absolute lower and upper limits on every signed step, and stuck-bank,
-       reversed-bank and constant-DIVOUT cases in the testbench. The sequencer is not
-       built yet; the rules are in its description.
-     - testmode bench (not built; on the pending list)
+     - Absolute lower and upper limits on every signed step, the lower one above zero. A
+       DIVOUT that stops is flagged at its code after a time-out.
+     - testmode bench: stuck bank, stuck select bit, reversed bank, free-running DIVOUT
+       and stopped DIVOUT cases
    * - S3
      - No switch with its channel at the tank common mode holds 20 ohm over the swing at
        the slow corner.
@@ -105,9 +106,9 @@ core. The runs are named by their bench and corner.
    * - S5
      - The 14-bit counter wraps for a tester clock below about 21 MHz.
      - serious
-     - The counter is sized for the slowest tester clock, saturates and flags overflow.
-       The sequencer is not built yet; the rule is in its description.
-     - testmode bench at both clock limits (not built; on the pending list)
+     - The counter has 16 bits for a slowest tester clock of 10 MHz (42,752 counts at
+       417.5 MHz), saturates and flags overflow.
+     - testmode bench at 10 MHz and 50 MHz, and at 5 MHz, where the overflow is flagged
    * - F1
      - The amplitude row was judged at 100 fF only. With 200 fF the electrode's series
        loss drops the amplitude to 301 mV at slow.
@@ -218,7 +219,8 @@ core. The runs are named by their bench and corner.
      - The sequencer waits at least 2.5 us at its fastest tester clock, given in tester
        clocks in its port table. The bank bench starts every code from its own operating
        point and cannot see this; no transient of several microseconds is in the CI run.
-     - sequencer testbench with the settling delay in the model (not built; pending)
+     - testmode bench, whose DIVOUT follows each code change with a 0.333 us time
+       constant and checks every wait; the wait is 128 clocks, 2.56 us at 50 MHz
    * - U3
      - At slow with reltol 1e-3 a turning-off cell stalled at g 0.51 V for over 5 us in
        ngspice, a false stuck bit.

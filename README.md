@@ -109,10 +109,11 @@ fault 7. That is over the 25 minutes that the design review set, and it stands i
 
 ## Set-up
 
-The kit, ngspice, Magic, netgen and `signoff` come with the machine (`PDK_ROOT` names
-the kit). Every make target builds the project's own Python environment in build/venv
-from `requirements.txt` on first use (numpy, pytest and klayout with psutil for the
-kit's PCells), and every bench first draws the core and extracts it, so a fresh clone
+The kit, ngspice, Magic, netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts
+(`FLOW_HOME`) and `signoff` come with the machine (`PDK_ROOT` names the kit). Every make
+target builds the project's own Python environment in build/venv from `requirements.txt`
+on first use (numpy, pytest, cocotb and klayout with psutil for the kit's PCells), and
+every analog bench first draws the core and extracts it, so a fresh clone
 needs nothing else.
 
 ```
@@ -133,6 +134,9 @@ make test                               # tests, kit-rule measurement, both sign
 | `make layout` | Draws the core (build/layout/tultank_core.gds) and writes the project's netlist of its extraction |
 | `make rules` | The project's own measurement of the kit's LU.b and wide-metal spacing rules on the drawn core |
 | `make picture` | Rewrites `doc/core_layout.png` from the drawn core |
+| `make testmode` | The sequencer's cocotb testbench on Icarus around the model's TEST-mode frequencies (tultank/model_test_mode.json): failures and codes checked |
+| `make reset` | The sequencer's reset test in Icarus: outputs unknown after reset |
+| `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block |
 | `make pytest` | Tests of the frequency extractor, the loop figures, the rule measurement and the netlist repair |
 | `make cases` | Rewrites the extractor's test waveforms in `tests/cases` |
 | `make test` | The CI command: tests, rule measurement, `signoff run` of the core and of tultank, then the pending list |
@@ -146,7 +150,8 @@ gate routed to its own drain) and requires LVS to catch it. `signoff run
 signoff/tultank.toml` simulates every bench at every corner on the extracted core and
 holds each figure to the specification's limits and to the project's own rows, and
 plants the circuit fault (the sensor switch drawn at 15 um instead of 120 um), which the
-sensor-shift row must catch. Only a last line of SIGNOFF PASS is signed off. While
+sensor-shift row must catch, and the logic fault (the sequencer's settling wait sized at
+the slowest tester clock), which the testmode bench must catch. Only a last line of SIGNOFF PASS is signed off. While
 anything stands in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a
 sign-off.
 
@@ -172,7 +177,9 @@ sign-off.
 |---|---|
 | `spice/` | One hand-written subcircuit a block; `tultank.sp` is the top level |
 | `benches/` | ngspice decks, one a bench, `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load, `core.sp` for the core alone, and `crossings.toml` with the crossing corners |
-| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `layout.py`, which draws the core; `extracted.py`, which turns Magic's netlist of it into the one the benches simulate; `rules.py`, the kit-rule measurement |
+| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `testmode.py`, the sequencer's arithmetic and the TEST-mode model file reader for its testbench; `layout.py`, which draws the core; `extracted.py`, which turns Magic's netlist of it into the one the benches simulate; `rules.py`, the kit-rule measurement |
 | `signoff/` | The sign-off configurations of tultank and of the drawn core, the copy of the locked limits and the pending list |
-| `tests/` | Tests; `tests/cases` holds the waveforms they read and the generators of those and of the small test layouts, `tests/faults` the planted faults |
+| `rtl/` | `tultank_seq.sv`, the test-mode sequencer |
+| `flow/` | The sequencer's flow configuration, constraints and the script that runs the stock flow and reads its figures |
+| `tests/` | Tests; `tests/cases` holds the waveforms they read and the generators of those and of the small test layouts, `tests/faults` the planted faults, `tests/testmode` the sequencer's testbench and `tests/reset` its reset test |
 | `doc/` | Design review, design failures, the time-step study, the crossing record, the sequencer's rules and the layout picture with its generator |
