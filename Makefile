@@ -12,7 +12,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture testmode reset flow
+.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture testmode reset flow \
+	model model-bench model-records test-table cosim
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -34,6 +35,23 @@ sense startup drift loop: venv layout
 
 step78: venv layout
 	signoff sim $(CONFIG) step78 --corner tt
+
+# MODEL
+# The model at one point, its sign-off bench at one corner, and its records and TEST-mode table,
+# which CI does not run. Each runs its own cell benches and whole-circuit runs.
+model: venv layout
+	python3 -m tultank.model --code $(CODE) --csens $(CSENS) --corner $(CORNER)
+
+model-bench: venv layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+model-records: venv layout
+	mkdir -p build/model
+	python3 -m tultank.model --records > build/model/records.rst
+	@echo "build/model/records.rst: copy its tables into doc/model.rst"
+
+test-table: venv layout
+	python3 -m tultank.model --test-table tultank/model_test_mode.json
 
 # CROSSINGS OF THE RATED RANGES
 # Not part of the CI run; make -j4 crossings, then read build/signoff/crossings/*/spec.
@@ -76,6 +94,15 @@ reset:
 flow:
 	python3 flow/run_flow.py
 
+# The mixed-signal bench loads this build of the sequencer into ngspice's d_cosim.
+COSIM := build/cosim/cosim_seq.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/tultank_seq.sv benches/cosim_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/tultank_seq.sv benches/cosim_seq.sv
+
 # TESTS
 cases: venv
 	cd tests/cases && python3 make_cases.py
@@ -84,7 +111,7 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # The core's own run checks DRC and LVS of the drawn core; the main run simulates every row on its extraction.
-signoff: venv layout
+signoff: venv layout $(COSIM)
 	signoff run $(CORE) --out build/signoff/core
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

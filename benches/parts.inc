@@ -1,5 +1,5 @@
 * Bench parts around the macro, shared by every deck
-.param code=7 csens=100f test=0 scode=0 kick=20u
+.param code=7 csens=100f test=0 scode=0 sequencer=0 kick=20u
 .param bit0={vdd*(code-2*floor(code/2))} bit1={vdd*(floor(code/2)-2*floor(code/4))}
 .param bit2={vdd*(floor(code/4)-2*floor(code/8))} bit3={vdd*(floor(code/8)-2*floor(code/16))}
 .param sbit0={vdd*(scode-2*floor(scode/2))} sbit1={vdd*(floor(scode/2)-2*floor(scode/4))}
@@ -48,13 +48,16 @@ vcode2 codedrive2 0 {bit2}
 rcode2 codedrive2 code2 200
 vcode3 codedrive3 0 {bit3}
 rcode3 codedrive3 code3 200
+* A deck with sequencer=1 drives scodedrive0 to 3 from the sequencer's RTL instead.
+.if (sequencer == 0)
 vscode0 scodedrive0 0 {sbit0}
-rscode0 scodedrive0 scode0 200
 vscode1 scodedrive1 0 {sbit1}
-rscode1 scodedrive1 scode1 200
 vscode2 scodedrive2 0 {sbit2}
-rscode2 scodedrive2 scode2 200
 vscode3 scodedrive3 0 {sbit3}
+.endif
+rscode0 scodedrive0 scode0 200
+rscode1 scodedrive1 scode1 200
+rscode2 scodedrive2 scode2 200
 rscode3 scodedrive3 scode3 200
 
 * START-UP IMBALANCE

@@ -283,3 +283,31 @@ worse (15 kohm did not settle within 1% in 30 ns, and 22 kohm rang between 270 a
 630 mV), because it raised the proportional gain and the crossover. 3.7 kohm alone gave
 23.4%, 0.8 pF alone 17.2%, and both together 1.4% (loop at slow, scratch copies), which
 is the committed choice.
+
+Sequencer
+---------
+
+- A plain 16-bit saturating DIVOUT counter had 0.00 ns of setup slack at slow after
+  clock-tree synthesis and -0.18 ns after global routing at 417.5 MHz (first flow run,
+  stopped). A 12 + 4 split with one registered carry still left 0.01 ns (second run,
+  stopped). The counter is now four 4-bit groups, each stepped by a registered carry,
+  and the acknowledge is delayed by four DIVOUT cycles so that every carry has landed.
+  The routed block has 0.93 ns of setup slack at slow.
+- A DIVOUT that stopped at code 7 was reported at step 1, because the dead code 15 made
+  the span negative and every step then failed the window (testbench case
+  divout_stops_at_code7). With code 0 or 15 dead, only the absolute limits now judge
+  the steps, so FAIL_STEP names the first dead code.
+- The stock synthesis gave 6,959 cells, 2,449 violations after the first pass of
+  detailed routing and over 7 minutes of routing (run stopped). With ABC_AREA=1 and 45%
+  utilisation the block has 5,032 to 5,338 cells and routes in about 4 minutes.
+- The testbench's first planted 0.6 LSB step used the wrong sum for step 1 and planted
+  0.497 LSB. A unit test of the planted steps caught it before any bench run.
+
+Mixed-signal run
+----------------
+
+With trapezoidal integration the d_cosim run stopped at 119.6 ns with 'timestep too
+small' on the thermal node of a drawn rhigh (cosim at tt). XSPICE lowers trtol to 1 for
+its 'A' devices, and the trapezoidal rule then stalls there. The cosim deck alone runs
+gear, which costs it about a third more time and reads the frequency 0.5% low; its row
+compares each count with the tank cycles of the same run, so the offset cancels.

@@ -218,6 +218,17 @@ rst_n is low and after it rises, and the test counts the output ports (scode, do
 fail_step) that hold an unknown bit in reset or 20 clocks after it. It prints `unknowns`
 and fails on any.
 
+The cosim bench (`benches/cosim.sp`, at tt) runs the RTL inside ngspice through d_cosim
+and Icarus, with the short gate, driving SCODE of the transistor circuit in TEST mode
+through 200 ohm and counting its DIVOUT. `benches/cosim_seq.sv` wraps the sequencer and
+logs each stored count. The tester clock runs at 1 GHz there, so that two codes fit in
+0.85 us of transient, and each stored count is compared with the DIVOUT cycles of the
+same run inside its gate (cosim.count_error, at most 2 counts, from the synchroniser's
+two to three DIVOUT cycles at each end of the gate). At SCODE 0 and 1 the RTL stored 91
+and 89 against 92.3 and 90.4 cycles. The counter clears on the gate's first synchronised
+cycle, so the counts sit about one below the cycles at every code, which leaves the steps
+unchanged.
+
 `make flow` runs `flow/run_flow.py`, which calls the kit's stock OpenROAD flow for
 ihp-sg13g2 with `flow/config.mk` and writes everything under build/flow. The flow repairs
 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate
@@ -234,9 +245,8 @@ Results
 -------
 
 Each figure below is from one run of the files as committed with this note. The testbench
-ran on stand-in TEST-mode frequencies with uniform capacitance steps (code 0 at 2.95,
-2.88 and 3.036 GHz at tt, slow and fast, unit steps of 67, 76 and 58 fF on 2 nH), not yet
-on the model's.
+played the model's TEST-mode frequencies (tultank/model_test_mode.json, written by
+`make test-table` on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +280,7 @@ on the model's.
      - 0 (0 after detailed routing, 0 from the kit's DRC deck)
      - same
 
-The testbench took 20 s alone and 52 s beside the flow. The flow took 994 s on 8 shared
+The testbench took 41 s beside other simulations. The flow took 994 s on 8 shared
 cores: about 7 minutes in the stock flow (4 of them in detailed routing) and about 10 in
 the kit's DRC deck, most of it in the rules that run on one thread. The routed block has
 5,338 cells (534 flip-flops) with 71,400 um2 of cell area in a die of 175,000 um2.

@@ -414,8 +414,62 @@ def crossing(folder, vdd, enable=1e-9):
     show("ratio_max", max(ratios))
 
 
+# MIXED-SIGNAL RUN
+# The sequencer counts DIVOUT edges while its synchronised gate is high. Each end of the window
+# is moved by two to three DIVOUT periods of synchroniser delay, the same on average at both
+# ends, so a stored count lies within 2 of the DIVOUT cycles inside the tester-clock gate.
+
+def read_counts(path):
+    """Stored counts of the sequencer, one 'code count' line each, as the wrapper logs them."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no counts")
+    counts = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or not all(word.isdigit() for word in words):
+            raise WaveformError(f"{path}: unparsed line {line!r}")
+        counts[int(words[0])] = int(words[1])
+    return counts
+
+
+def gate_windows(time, gate, level):
+    rises = crossings(time, gate, level, "rise")
+    falls = crossings(time, gate, level, "fall")
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    return windows
+
+
+def cosim(folder, vdd, codes=(0, 1)):
+    run = Run(folder, "cosim", (TANKP, TANKN, "v(gate)"))
+    counts = read_counts(Path(folder) / "counts.txt")
+    windows = gate_windows(run.time, run.columns["v(gate)"], vdd / 2)
+    if len(windows) < len(codes):
+        raise WaveformError(f"{len(windows)} closed gates in the run, fewer than the {len(codes)} codes")
+    tank_edges = crossings(run.time, run.tank)
+    errors = []
+    for code, (start, stop) in zip(codes, windows):
+        if code not in counts:
+            raise WaveformError(f"no stored count for code {code}")
+        inside = tank_edges[(tank_edges >= start) & (tank_edges <= stop)]
+        if len(inside) < 20:
+            raise WaveformError(f"code {code}: {len(inside)} tank cycles in the gate")
+        # tank cycles inside the gate, from the tank's phase at each end
+        cycles = np.interp(stop, tank_edges, np.arange(len(tank_edges))) - np.interp(start, tank_edges, np.arange(len(tank_edges)))
+        expected = cycles / 8
+        show(f"count_c{code}", counts[code])
+        show(f"expected_c{code}", expected)
+        show(f"f_c{code}_ghz", cycles / (stop - start) / 1e9)
+        errors.append(abs(counts[code] - expected))
+    show("count_error", max(errors))
+
+
 BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift,
-           "loop": loop, "crossing": crossing}
+           "loop": loop, "crossing": crossing, "cosim": cosim}
 
 
 def main(argv=None):

@@ -1,0 +1,34 @@
+tultank cosim: the sequencer's RTL, through d_cosim, sweeps SCODE 0 and 1 in TEST mode and counts DIVOUT
+.include benches/parts.inc
+.param test=1 sequencer=1
+
+* XSPICE tightens trtol to 1, and the trapezoidal rule then stalls on the rhigh thermal nodes.
+.options method=gear
+
+* TESTER
+* The tester clock runs at 1 GHz, twenty times the sequencer's fastest rated clock, so that two
+* codes fit in 0.85 us of transient. Icarus evaluates the RTL without delays, so the counts are
+* what is judged. The 128-clock settling wait is then only 128 ns, so each count is compared with
+* the tank cycles inside its own gate.
+vclock clockdrive 0 pulse(0 {vdd} 2n 100p 100p 400p 1n)
+vreset resetdrive 0 pwl(0 0 4n 0 4.1n {vdd})
+abridge_in [clockdrive resetdrive test divout] [dclock dreset dtest ddivout] to_logic
+.model to_logic adc_bridge in_low=0.6 in_high=0.6
+
+* SEQUENCER
+* build/cosim/cosim_seq.vvp is compiled from the RTL by make cosim.
+asequencer [dclock dreset dtest ddivout] [dscode3 dscode2 dscode1 dscode0 dgate] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cosim_seq.vvp"]
+abridge_out [dscode3 dscode2 dscode1 dscode0 dgate] [scodedrive3 scodedrive2 scodedrive1 scodedrive0 gate] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+rgate gate 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(tankp) v(tankn) v(divout) v(gate)
+tran 8p 850n 100n 8p
+wrdata cosim.txt v(tankp) v(tankn) v(divout) v(gate)
+.endc

@@ -48,38 +48,38 @@ dummy units at both ends. Every bench simulates the core from its extracted layo
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the commit that added
-this table's circuit, with an empty HOME: `signoff run signoff/tultank.toml` simulated
-every bench at every corner on the extracted core (`make layout`), with the other blocks
-from their schematics. `signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns
+Every figure below comes from `signoff run signoff/tultank.toml` on commit 900d467, the
+first with trapezoidal integration at 8 ps (doc/step_study.rst), which simulated every
+bench at every corner on the extracted core (`make layout`), with the other blocks from
+their schematics. `signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns
 one bench. Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case
 R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every limit is met.
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
 | Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.879 | 2.825 | 2.937 | bank.f_code0_ghz |
-| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.243 | 2.166 | 2.330 | bank.f_code15_ghz |
-| Worst step DNL (LSB) | at most 0.5 | 0.0036 | 0.0041 | 0.0032 | bank.dnl_worst_lsb |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.244 | 2.166 | 2.330 | bank.f_code15_ghz |
+| Worst step DNL (LSB) | at most 0.5 | 0.0037 | 0.0041 | 0.0032 | bank.dnl_worst_lsb |
 | Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0051 to 0.0102 | | | step78.dnl_lsb |
-| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 524 | 468 | 581 | bank.amp_min_mv |
-| Largest amplitude over the 26 bank runs (mV) |  | 543 | 484 | 603 | bank.amp_max_mv |
-| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.359 | 1.234 | 1.485 | bank.varactor_peak_v |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 525 | 469 | 582 | bank.amp_min_mv |
+| Largest amplitude over the 26 bank runs (mV) |  | 545 | 486 | 606 | bank.amp_max_mv |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.365 | 1.238 | 1.493 | bank.varactor_peak_v |
 | Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.402 | 1.253 | 1.542 | startup.varactor_peak_v |
-| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99996 | 7.99992 | 7.99997 | bank.ratio_min |
-| Divider ratio, highest of 26 runs | at most 8.01 | 8.00000 | 7.99999 | 8.00001 | bank.ratio_max |
-| DIVOUT at code 0, no sensor (MHz) |  | 371.1 | 363.7 | 379.0 | bank.divout_max_mhz |
-| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 0.81 | 1.45 | 2.31 | loop.overshoot_pct |
-| Lowest amplitude after the TEST and code edges (mV) |  | 160 | 158 | 268 | loop.amp_min_edges_mv |
-| Highest amplitude after the TEST and code edges (mV) |  | 709 | 627 | 741 | loop.amp_max_edges_mv |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99989 | 7.99982 | 7.99993 | bank.ratio_min |
+| Divider ratio, highest of 26 runs | at most 8.01 | 8.00000 | 7.99999 | 8.00002 | bank.ratio_max |
+| DIVOUT at code 0, no sensor (MHz) |  | 371.2 | 363.7 | 379.0 | bank.divout_max_mhz |
+| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 2.13 | 1.47 | 3.80 | loop.overshoot_pct |
+| Lowest amplitude after the TEST and code edges (mV) |  | 159 | 157 | 268 | loop.amp_min_edges_mv |
+| Highest amplitude after the TEST and code edges (mV) |  | 710 | 626 | 739 | loop.amp_max_edges_mv |
 | Largest varactor terminal-pair voltage, loop bench (V) | at most 1.6 | 1.402 | 1.258 | 1.542 | loop.varactor_peak_v |
 | Shift for 100 fF at code 7 (MHz) | at least 45 | 54.7 | 50.3 | 59.3 | sense.shift_mhz |
 | DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -316 | -409 | -241 | sense.electrode_dc_mv |
 | Lowest reference switch channel, reference out (V) | at least -0.3 | 0.372 | 0.345 | 0.405 | sense.ref_channel_min_v |
-| Enable to 90% amplitude (ns) | at most 50 | 14.3 | 22.6 | 10.5 | startup.t90_ns |
+| Enable to 90% amplitude (ns) | at most 50 | 14.3 | 22.6 | 10.4 | startup.t90_ns |
 | Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.527 | 2.455 | 2.604 | tran.f_ghz |
 | Code 7 amplitude (mV) |  | 531 | 474 | 588 | tran.amp_mv |
-| Code 7 divider ratio | 7.99 to 8.01 | 7.99997 | 7.99994 | 7.99999 | tran.ratio |
-| Supply power (mW) | at most 12 at tt | 5.28 | 4.19 | 6.78 | tran.power_mw |
+| Code 7 divider ratio | 7.99 to 8.01 | 7.99997 | 7.99994 | 7.99997 | tran.ratio |
+| Supply power (mW) | at most 12 at tt | 5.27 | 4.19 | 6.77 | tran.power_mw |
 | Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.061 | 0.057 | 0.100 | drift.drift_pct |
 
 The loop holds the amplitude at 0.43 to 0.46 VDD over every code, the sensor range and
@@ -87,10 +87,27 @@ TEST mode, so the amplitude and varactor rows that the open-loop first cut misse
 now met with margin. The loop's overshoot is read after a bench switch puts about 10% of
 the tank's loss across it for 30 ns: it is the excursion past the final value as a share
 of the first excursion, at each of the two edges. TEST rising briefly pulls the amplitude
-below 400 mV (158 mV at slow) while the reference path's bias settles, and TEST falling
-peaks at 741 mV at fast; the sequencer's wait after each edge covers both. The
+below 400 mV (157 mV at slow) while the reference path's bias settles, and TEST falling
+peaks at 739 mV at fast; the sequencer's wait after each edge covers both. The
 start-up bench's head-current figure (startup.head_t90_ns) now includes the loop's own
 settling of the controlled part, so it is printed but not compared with the first cut.
+
+The frequency model (`doc/model.rst`) was run by its own bench, `signoff sim
+signoff/tultank.toml model --corner CORNER`, one corner at a time, on the extracted core.
+Its worst error against the transistors over codes 0 to 15 is 0.054% at tt, 0.050% at
+slow and 0.042% at fast (model.err_pct, against 1%), with gear at 4 ps. Its phase-noise
+estimate at 1 MHz and code 7 is -118.9, -119.0 and -118.5 dBc/Hz (model.pn_1m_dbc,
+stretch row at -105), an estimate from `.noise` at the operating point.
+
+The sequencer (`doc/sequencer.rst`) passes its testbench around the model's TEST-mode
+frequencies (testmode.failures 0 over 336 checked codes), its reset test (reset.unknowns
+0) and the kit's stock OpenROAD flow (setup slack 0.930 ns at slow, hold slack 0.112 ns
+at fast, no routing or DRC violation). In the mixed-signal run at tt (cosim), its RTL
+drives SCODE of the transistor circuit through d_cosim and stores 91 and 89 DIVOUT counts
+at SCODE 0 and 1 against 92.3 and 90.4 cycles inside its gates (cosim.count_error 1.40,
+against 2).
+
+The datasheet is `doc/datasheet.rst`.
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/core.toml`, 93,551 um2)
 and the project's own LU.b and wide-metal spacing measurement (`make rules`, no
@@ -112,7 +129,8 @@ fault 7. That is over the 25 minutes that the design review set, and it stands i
 The kit, ngspice, Magic, netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts
 (`FLOW_HOME`) and `signoff` come with the machine (`PDK_ROOT` names the kit). Every make
 target builds the project's own Python environment in build/venv from `requirements.txt`
-on first use (numpy, pytest, cocotb and klayout with psutil for the kit's PCells), and
+on first use (numpy and scipy, pytest, cocotb, matplotlib for the datasheet's plots, and
+klayout with psutil for the kit's PCells), and
 every analog bench first draws the core and extracts it, so a fresh clone
 needs nothing else.
 
@@ -130,6 +148,12 @@ make test                               # tests, kit-rule measurement, both sign
 | `make loop CORNER=fast` | Load steps with the loop closed at codes 0 and 15, then TEST and code edges while running: overshoot, amplitude after the edges, varactor voltage |
 | `make sense`, `make startup`, `make drift` | One bench at `CORNER` |
 | `make step78` | Codes 0, 7, 8 and 15 of one mismatch draw at tt |
+| `make model CORNER=fast CODE=7 CSENS=100f` | The model at one point (`python -m tultank.model`): frequency, its error against one transistor run there, the spread from unit mismatch and the phase-noise estimate |
+| `make model-bench CORNER=slow` | The model's sign-off bench at one corner: cell benches, codes 0 to 15 on the transistors, err_pct and pn_1m_dbc |
+| `make model-records` | The model's records over codes, sensor and corners for `doc/model.rst` (not run by CI) |
+| `make test-table` | Rewrites the model's TEST-mode frequencies, `tultank/model_test_mode.json`, for the sequencer's testbench |
+| `make cosim` | Builds the sequencer for the mixed-signal bench (`signoff sim signoff/tultank.toml cosim` runs it) |
+| `python3 doc/plots.py build/signoff/tultank` | Rewrites the datasheet's plots from a finished sign-off run |
 | `make -j4 crossings` | The crossing bench at the nine crossings of the rated ranges in `benches/crossings.toml` (not run by CI) |
 | `make layout` | Draws the core (build/layout/tultank_core.gds) and writes the project's netlist of its extraction |
 | `make rules` | The project's own measurement of the kit's LU.b and wide-metal spacing rules on the drawn core |
@@ -137,7 +161,7 @@ make test                               # tests, kit-rule measurement, both sign
 | `make testmode` | The sequencer's cocotb testbench on Icarus around the model's TEST-mode frequencies (tultank/model_test_mode.json): failures and codes checked |
 | `make reset` | The sequencer's reset test in Icarus: outputs unknown after reset |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block |
-| `make pytest` | Tests of the frequency extractor, the loop figures, the rule measurement and the netlist repair |
+| `make pytest` | Tests of the frequency extractor, the loop figures, the model, the sequencer's arithmetic, the rule measurement and the netlist repair |
 | `make cases` | Rewrites the extractor's test waveforms in `tests/cases` |
 | `make test` | The CI command: tests, rule measurement, `signoff run` of the core and of tultank, then the pending list |
 
@@ -149,8 +173,9 @@ core's own rows, and it plants the layout fault in tests/faults (each pair trans
 gate routed to its own drain) and requires LVS to catch it. `signoff run
 signoff/tultank.toml` simulates every bench at every corner on the extracted core and
 holds each figure to the specification's limits and to the project's own rows, and
-plants the circuit fault (the sensor switch drawn at 15 um instead of 120 um), which the
-sensor-shift row must catch, and the logic fault (the sequencer's settling wait sized at
+plants the circuit faults (the sensor switch drawn at 15 um instead of 120 um, and the
+sensor path's coupling capacitor drawn at 28 um instead of 82 um, which the model reads),
+which the sensor-shift row must catch, and the logic fault (the sequencer's settling wait sized at
 the slowest tester clock), which the testmode bench must catch. Only a last line of SIGNOFF PASS is signed off. While
 anything stands in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is not a
 sign-off.
@@ -176,10 +201,10 @@ sign-off.
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block; `tultank.sp` is the top level |
-| `benches/` | ngspice decks, one a bench, `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load, `core.sp` for the core alone, and `crossings.toml` with the crossing corners |
-| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `testmode.py`, the sequencer's arithmetic and the TEST-mode model file reader for its testbench; `layout.py`, which draws the core; `extracted.py`, which turns Magic's netlist of it into the one the benches simulate; `rules.py`, the kit-rule measurement |
+| `benches/` | ngspice decks, one a bench, `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load, `core.sp` for the core alone, and `crossings.toml` with the crossing corners; `benches/model` holds the model's cell benches, and `cosim_seq.sv` the wrapper that loads the sequencer into the mixed-signal bench |
+| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `model.py`, the frequency model and its phase-noise estimate, with `model_test_mode.json` that it generates; `testmode.py`, the sequencer's arithmetic and the TEST-mode model file reader for its testbench; `layout.py`, which draws the core; `extracted.py`, which turns Magic's netlist of it into the one the benches simulate; `rules.py`, the kit-rule measurement |
 | `signoff/` | The sign-off configurations of tultank and of the drawn core, the copy of the locked limits and the pending list |
 | `rtl/` | `tultank_seq.sv`, the test-mode sequencer |
 | `flow/` | The sequencer's flow configuration, constraints and the script that runs the stock flow and reads its figures |
 | `tests/` | Tests; `tests/cases` holds the waveforms they read and the generators of those and of the small test layouts, `tests/faults` the planted faults, `tests/testmode` the sequencer's testbench and `tests/reset` its reset test |
-| `doc/` | Design review, design failures, the time-step study, the crossing record, the sequencer's rules and the layout picture with its generator |
+| `doc/` | The datasheet with its plots and their generator, design review, design failures, the time-step study, the crossing record, the model and its records, the sequencer and the layout picture with its generator |
