@@ -311,3 +311,18 @@ small' on the thermal node of a drawn rhigh (cosim at tt). XSPICE lowers trtol t
 its 'A' devices, and the trapezoidal rule then stalls there. The cosim deck alone runs
 gear, which costs it about a third more time and reads the frequency 0.5% low; its row
 compares each count with the tank cycles of the same run, so the offset cancels.
+
+Model
+-----
+
+- The first model took its unit step from the unit's schematic (67.16 fF at tt), while
+  the drawn core steps by 64.73 fF, because the extraction puts about 33 fF between each
+  varactor's gate and channel nets. Code 15 then read 2.2257 GHz against the bank's
+  2.243 GHz, 0.77% low. The core cell bench now drives the extracted core at codes 0 and
+  15, and the model's on unit is fitted to that step.
+- The first `.noise` operating point had the amplitude loop at its limit, because the
+  detector sees no swing at DC, so the head carried 7.79 mA instead of 2.48 mA at tt.
+  The noise deck now holds the integrator at its mean from the code-7 transient.
+- ngspice lists each device's noise parts beside its total, and the first sum counted
+  3,024 entries, varactors among them. The estimate now keeps device totals only and
+  leaves out the varactors, 158 devices in all.
