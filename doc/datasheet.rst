@@ -1,0 +1,340 @@
+tultank datasheet
+=================
+
+tultank is a 2.5 GHz LC capacitance-to-frequency front end for a microfluidic dielectric
+sensor, delivered as hard IP on IHP SG13G2. The electrode's capacitance joins the tank of
+an NMOS cross-coupled oscillator, so the tank frequency reads the dielectric between the
+electrode's plates. A monotonic 16-code switched-varactor coarse bank with uniform
+capacitance steps centres any electrode baseline inside the counting range. A CML
+divide-by-8 and a CML-to-CMOS buffer deliver DIVOUT at f/8 for a counter. An amplitude
+loop holds the tank's swing between the amplitude floor and the varactors' safe
+operating area. In self-test, TEST swaps the electrode for an on-chip 300 fF reference,
+the bank takes SCODE, and the test-mode sequencer (tultank_seq, on sg13g2_stdcell)
+sweeps SCODE from 0 to 15 and flags any step whose capacitance is outside a window.
+
+The inductor (2 nH end to end, centre-tapped, Q of 10 at 2.5 GHz) and the electrode are
+off the macro. The core (pair, bank, drivers and bias strings) is drawn and extracted;
+the other blocks are simulated from their schematics.
+
+.. image:: core_layout.png
+   :width: 420
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V, rated 1.08 to 1.32 V
+   * - TANKP, TANKN
+     - analog
+     - tank nodes, to the inductor's ends
+   * - CT
+     - analog
+     - inductor centre tap, fed by the head
+   * - SENSP
+     - analog
+     - electrode terminal, coupled into TANKP through the sensor switch
+   * - SENSN
+     - analog
+     - electrode terminal, a second pin on the TANKN net
+   * - IREF
+     - input
+     - 50 uA reference current sunk into the macro, 10% tolerance
+   * - EN
+     - input
+     - steers the head current into CT and enables the divider and buffer. While EN is
+       low, CT is pre-biased near the pair's threshold and DIVOUT is parked low
+   * - TEST
+     - input
+     - self-test: reference in, electrode out, the bank takes SCODE
+   * - CODE[3:0]
+     - input
+     - coarse code in normal operation; code 0 is the highest frequency
+   * - SCODE[3:0]
+     - input
+     - coarse code from the sequencer in self-test
+   * - DIVOUT
+     - output
+     - CMOS clock at f/8, rated for one sg13g2 cell input and 20 fF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - Reference current
+     - 45 to 55 uA, from a source of 1 Mohm or more
+   * - Inductor
+     - 2 nH end to end, centre-tapped, Q 10 or better at 2.5 GHz
+   * - Electrode
+     - 200 fF baseline plus 0 to 200 fF of sensor, 10 ohm in series
+   * - Logic inputs
+     - CMOS levels, 100 ps edges through 200 ohm in the benches
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from `signoff run signoff/tultank.toml` on the commit that moved
+the benches to trapezoidal integration (900d467), with the core simulated from its
+extracted layout and the other blocks from their schematics. Minimum and maximum are
+over the three corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA,
+worst-case R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Typical is tt.
+The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.toml BENCH
+--corner CORNER` reruns one bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 12 21
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run (figure)
+   * - Tank frequency, code 0 (GHz)
+     - 2.825
+     - 2.879
+     - 2.937
+     - at least 2.60
+     - bank.f_code0_ghz
+   * - Tank frequency, code 15 (GHz)
+     - 2.166
+     - 2.244
+     - 2.330
+     - at most 2.40
+     - bank.f_code15_ghz
+   * - Tank frequency, code 7, whole circuit (GHz)
+     - 2.455
+     - 2.527
+     - 2.604
+     - 2.40 to 2.60 at tt
+     - tran.f_ghz
+   * - Highest tank frequency, code 0, no sensor (GHz)
+     - 2.910
+     - 2.969
+     - 3.032
+     -
+     - bank.f_open_ghz
+   * - Worst step DNL, codes 0 to 15 (LSB)
+     - 0.0032
+     - 0.0037
+     - 0.0041
+     - at most 0.5
+     - bank.dnl_worst_lsb
+   * - Step 7 to 8 under mismatch, 20 samples at tt (LSB)
+     - -0.0051
+     -
+     - 0.0102
+     - -0.5 to 0.5
+     - step78.dnl_lsb
+   * - Shift from 100 to 200 fF at code 7 (MHz)
+     - 50.3
+     - 54.7
+     - 59.3
+     - at least 45
+     - sense.shift_mhz
+   * - Differential peak amplitude, every code, 0 to 200 fF and TEST mode (mV)
+     - 469
+     - 525 to 545
+     - 606
+     - at least 400
+     - bank.amp_min_mv, bank.amp_max_mv
+   * - Largest varactor terminal-pair voltage, bank (V)
+     - 1.238
+     - 1.365
+     - 1.493
+     - at most 1.6
+     - bank.varactor_peak_v
+   * - Largest varactor terminal-pair voltage, start-up and edges (V)
+     - 1.253
+     - 1.402
+     - 1.542
+     - at most 1.6
+     - startup.varactor_peak_v, loop.varactor_peak_v
+   * - Enable to 90% amplitude (ns)
+     - 10.4
+     - 14.3
+     - 22.6
+     - at most 50
+     - startup.t90_ns
+   * - Amplitude loop overshoot after a load step (%)
+     - 1.47
+     - 2.13
+     - 3.80
+     - at most 20
+     - loop.overshoot_pct
+   * - Tank over DIVOUT frequency
+     - 7.9998
+     - 8.0000
+     - 8.0000
+     - 7.99 to 8.01
+     - bank.ratio_min, bank.ratio_max, tran.ratio
+   * - DIVOUT, highest (MHz)
+     - 363.7
+     - 371.2
+     - 379.0
+     -
+     - bank.divout_max_mhz
+   * - Supply current, code 7 (mA)
+     - 3.88
+     - 4.40
+     - 5.13
+     -
+     - tran.current_ma
+   * - Supply power, code 7 (mW)
+     - 4.19
+     - 5.27
+     - 6.77
+     - at most 12 at tt
+     - tran.power_mw
+   * - Frequency drift from -20 to 85 C, code 7 (%)
+     - 0.057
+     - 0.061
+     - 0.100
+     - at most 2 (stretch)
+     - drift.drift_pct
+   * - DC across the electrode, SENSP against SENSN, code 7 (mV)
+     - -409
+     - -316
+     - -241
+     -
+     - sense.electrode_dc_mv
+   * - TEST mode, SCODE 0 (GHz)
+     - 2.814
+     - 2.888
+     - 2.972
+     -
+     - bank.f_t0_ghz
+   * - TEST mode, SCODE 15 (GHz)
+     - 2.159
+     - 2.247
+     - 2.347
+     -
+     - bank.f_t15_ghz
+   * - Lowest amplitude after a TEST or code edge (mV)
+     - 157
+     - 159
+     - 268
+     -
+     - loop.amp_min_edges_mv
+   * - Highest amplitude after a TEST or code edge (mV)
+     - 626
+     - 710
+     - 739
+     -
+     - loop.amp_max_edges_mv
+
+DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 379.5 MHz
+(doc/crossings.rst). The sequencer's flow constrains DIVOUT 10% above that, at 417.5 MHz.
+
+Model and phase noise
+---------------------
+
+The frequency model (`tultank.model`, doc/model.rst) solves the tank's susceptance from
+cell benches of the unit, the sensor path and the extracted core at each corner, with its
+fixed capacitance from one whole-circuit run at code 0. Its worst error against the
+transistors over codes 0 to 15 is 0.054% at tt, 0.050% at slow and 0.042% at fast
+(model.err_pct, limit 1%, from `signoff sim signoff/tultank.toml model` at each corner
+with gear at 4 ps). `python -m tultank.model --code 7 --csens 100f --corner fast` prints
+the model's frequency at one point with its error there.
+
+The phase noise at 1 MHz offset, code 7, is an estimate: -118.9 dBc/Hz at tt, -119.0 at
+slow and -118.5 at fast (model.pn_1m_dbc, stretch row at -105 dBc/Hz). It is a Leeson
+estimate from ngspice `.noise` of the pair, head and amplitude loop at their operating
+point, with the tank's Q and amplitude. ngspice has no periodic noise analysis, so the
+oscillator's cyclostationary noise is not simulated, and the estimate is pessimistic
+where the balanced pair's noise at the operating point exceeds its noise in oscillation.
+
+.. image:: sensor_shift.png
+
+Electrode bias
+--------------
+
+SENSP is coupled into TANKP through the sensor switch and sits near VSS, while SENSN is
+the tank's common mode. About 0.24 to 0.41 V of DC therefore stands across the electrode
+(SENSP below SENSN). A wetted electrode polarises under DC, so the system should choose
+an electrode coating or a measurement sequence that tolerates it.
+
+TEST mode
+---------
+
+TEST swaps the electrode for the on-chip 300 fF reference and hands the bank to SCODE.
+The reference path's bias settles after TEST rises, and in that time the amplitude dips
+to about 160 mV (157 mV at slow) before the loop restores it. Leaving TEST or jumping
+from code 0 to 15 raises the amplitude to at most 739 mV (fast), with every varactor
+terminal pair at 1.542 V or less. The sequencer waits 128 tester clocks (2.56 us at its
+fastest clock of 50 MHz) after TEST rises and after every code change, which covers the
+dip and the bank's bias settling.
+
+Self-test sequencer
+-------------------
+
+tultank_seq runs on the tester clock (10 to 50 MHz) and needs no register interface. Its
+settings are static inputs, tied at the chip's top level or driven by the tester:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setting
+   * - gate_short
+     - low for the 1024-clock gate in silicon; high (256 clocks) only in simulation
+   * - window[3:0]
+     - window on each step's DNL in sixteenths of an LSB; 0 selects half an LSB
+   * - step_low[19:0], step_high[19:0]
+     - absolute limits on every step of the 1/N^2 figure, programmed for the tester clock
+       in use (29 and 114 fF of capacitance, as tabulated in the sequencer note)
+
+A sweep takes about 372 us at 50 MHz. DONE rises when the judgement is complete, FAIL
+reports that a step failed, and FAIL_STEP names the first failing step (1 to 15). The
+sequencer note (doc/sequencer.rst) gives the timing, the arithmetic and the testbench's
+cases.
+
+Layout
+------
+
+The drawn core (tultank_core) holds the pair, the 15 unit cells, the 4 bit drivers and the
+rhigh strings in 93,551 um2, drawn in mirror-symmetric halves about the tank's axis, with
+the unit cells of each bit in common-centroid order and dummy units at both ends. It
+passes the kit's DRC and LVS (`signoff run signoff/core.toml`) and the project's own LU.b
+and wide-metal spacing measurement (`make rules`). Its switched range at 2.5 GHz is 850 to
+1091 fF over the corners (core.span_ff). The other blocks (head, amplitude loop, bias,
+sense, divider and buffer) are schematics and are not drawn yet.
+
+Plots
+-----
+
+The plots are generated by doc/plots.py from the sign-off run above (`python3
+doc/plots.py build/signoff/tultank`), and the layout picture by doc/core_layout.py.
+
+.. image:: frequency_code.png
+
+.. image:: step_dnl.png
+
+.. image:: startup.png
+
+Open and unmet figures
+----------------------
+
+- The crossing of ss, 1.32 V, -20 C with IREF 10% high is not measured at codes 0 and 7:
+  ngspice found no operating point there on the extracted core. The eight other
+  crossings meet every limit (doc/crossings.rst).
+- Only the core is drawn. The head, amplitude loop, bias, sense block, divider and
+  buffer are simulated from their schematics with estimated wire loads.
+- The continuous-integration run's time is recorded in the README against the 30-minute
+  aim.
+
