@@ -165,9 +165,10 @@ core. The runs are named by their bench and corner.
      - minor
      - requirements.txt asks for numpy 2.0 or later. The kick lands at 1.5 ns, after the
        head current reaches CT (0.4 ns after EN at slow). The bank prints DIVOUT's
-       highest frequency (divout_max_mhz, code 0 with no sensor) for the flow. The DC
-       across the electrode is not yet measured or removed.
-     - startup.t90_ns; bank.divout_max_mhz
+       highest frequency (divout_max_mhz, code 0 with no sensor), and the flow
+       constrains DIVOUT 10% above the crossings' 379.5 MHz. The sense bench measures the
+       DC across the electrode (-241 to -409 mV), which the datasheet states.
+     - startup.t90_ns; bank.divout_max_mhz; flow.setup_slack_ns; sense.electrode_dc_mv
    * - L1
      - A fixed preset with a free integrator overshoots at fast or starts slowly at slow.
      - serious

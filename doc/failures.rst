@@ -21,8 +21,8 @@ With the coupling capacitors equal to the varactor's on capacitance, an off vara
 took 0.89 of the differential swing, because the coupling capacitors dwarf its off
 capacitance. The coupling capacitors are now about a fifth of the on capacitance and the
 varactor is wide and long (72 um by 2 um), so its gate-to-bulk and junction capacitance
-take part of the swing. The share is now about 0.65, which is still not enough at the
-fast corner (see the pending list).
+take part of the swing. The share was then about 0.65, which was still not enough at
+the fast corner; the shared-gate unit below replaced it.
 
 Code 15 close to its target
 ---------------------------
