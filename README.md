@@ -95,7 +95,8 @@ settling of the controlled part, so it is printed but not compared with the firs
 The frequency model (`doc/model.rst`) was run by its own bench, `signoff sim
 signoff/tultank.toml model --corner CORNER`, one corner at a time, on the extracted core.
 Its worst error against the transistors over codes 0 to 15 is 0.054% at tt, 0.050% at
-slow and 0.042% at fast (model.err_pct, against 1%), with gear at 4 ps. Its phase-noise
+slow and 0.042% at fast (model.err_pct, against 1%), with gear at 4 ps, and 0.053% at tt with
+the committed trapezoidal step of 8 ps. Its phase-noise
 estimate at 1 MHz and code 7 is -118.9, -119.0 and -118.5 dBc/Hz (model.pn_1m_dbc,
 stretch row at -105), an estimate from `.noise` at the operating point.
 
