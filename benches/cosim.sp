@@ -2,8 +2,9 @@ tultank cosim: the sequencer's RTL, through d_cosim, sweeps SCODE 0 and 1 in TES
 .include benches/parts.inc
 .param test=1 sequencer=1
 
-* XSPICE tightens trtol to 1, and the trapezoidal rule then stalls on the rhigh thermal nodes.
-.options method=gear
+* XSPICE lowers trtol to 1 unless xtrtol says otherwise, and the trapezoidal rule then stalled on the
+* rhigh thermal nodes. Gear with the usual trtol of 7 runs the 0.85 us in about 60% of the time.
+.options method=gear xtrtol=7
 
 * TESTER
 * The tester clock runs at 1 GHz, twenty times the sequencer's fastest rated clock, so that two

@@ -326,3 +326,12 @@ Model
 - ngspice lists each device's noise parts beside its total, and the first sum counted
   3,024 entries, varactors among them. The estimate now keeps device totals only and
   leaves out the varactors, 158 devices in all.
+
+Noise operating point at slow
+-----------------------------
+
+In the first clean-clone run with trapezoidal integration, the model's noise deck at
+slow found no operating point by gmin or source stepping, and its transient fallback
+under the trapezoidal rule stalled for over 13 minutes on the drawn rhigh strings (model
+at slow, run stopped). The noise deck alone now runs gear, and the same operating point
+then converges through the transient fallback in 18 s.

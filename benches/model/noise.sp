@@ -4,6 +4,11 @@ tultank model noise: noise currents of the active devices at their operating poi
 .include models.inc
 .include parts.inc
 .include run.inc
+
+* At slow the operating point falls back to ngspice's transient, which stalls on the drawn rhigh
+* strings under the trapezoidal rule of the other benches, so this deck alone runs gear.
+.options method=gear
+
 vfrequency frequency 0 {freq}
 rfrequency frequency 0 1k
 * .noise wants an input source with an AC value; this one drives only its own resistor.
