@@ -2,9 +2,9 @@ tultank cosim: the sequencer's RTL, through d_cosim, sweeps SCODE 0 and 1 in TES
 .include benches/parts.inc
 .param test=1 sequencer=1
 
-* XSPICE lowers trtol to 1 unless xtrtol says otherwise, and the trapezoidal rule then stalled on the
-* rhigh thermal nodes. Gear with the usual trtol of 7 runs the 0.85 us in about 60% of the time.
-.options method=gear xtrtol=7
+* XSPICE lowers trtol to 1 for its 'A' devices. The trapezoidal rule then stalled on the rhigh
+* thermal nodes, and gear with xtrtol=7 stalled on a drawn rhigh string, so this deck runs gear at trtol 1.
+.options method=gear
 
 * TESTER
 * The tester clock runs at 1 GHz, twenty times the sequencer's fastest rated clock, so that two

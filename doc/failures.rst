@@ -309,8 +309,11 @@ Mixed-signal run
 With trapezoidal integration the d_cosim run stopped at 119.6 ns with 'timestep too
 small' on the thermal node of a drawn rhigh (cosim at tt). XSPICE lowers trtol to 1 for
 its 'A' devices, and the trapezoidal rule then stalls there. The cosim deck alone runs
-gear, which costs it about a third more time and reads the frequency 0.5% low; its row
-compares each count with the tank cycles of the same run, so the offset cancels.
+gear, which reads the frequency 0.5% low; its row compares each count with the tank
+cycles of the same run, so the offset cancels. Gear with xtrtol=7, which keeps the usual
+trtol and ran 200 ns in 58% of the time, stopped at 494.6 ns with 'timestep too small' on
+a node of a drawn rhigh string (clean-clone CI run), so the deck keeps trtol at 1 and
+takes about 20 minutes.
 
 Model
 -----
