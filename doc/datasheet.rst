@@ -247,9 +247,8 @@ Model and phase noise
 The frequency model (`tultank.model`, doc/model.rst) solves the tank's susceptance from
 cell benches of the unit, the sensor path and the extracted core at each corner, with its
 fixed capacitance from one whole-circuit run at code 0. Its worst error against the
-transistors over codes 0 to 15 is 0.054% at tt, 0.050% at slow and 0.042% at fast
-(model.err_pct, limit 1%, from `signoff sim signoff/tultank.toml model` at each corner
-with gear at 4 ps, and 0.053% at tt with the committed trapezoidal step of 8 ps). `python -m tultank.model --code 7 --csens 100f --corner fast` prints
+transistors over codes 0 to 15 is 0.053% at tt, 0.049% at slow and 0.041% at fast
+(model.err_pct, limit 1%, from the model bench of a clean-clone `.ci/run` of commit f15d4f2). `python -m tultank.model --code 7 --csens 100f --corner fast` prints
 the model's frequency at one point with its error there.
 
 The phase noise at 1 MHz offset, code 7, is an estimate: -118.9 dBc/Hz at tt, -119.0 at

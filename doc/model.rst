@@ -77,6 +77,10 @@ extracted core. It prints ``err_pct``, the largest of abs(model - transistors) /
 transistors over the 16 codes. Code 0 sets C_fixed, so it agrees by construction and
 the figure rests on codes 1 to 15.
 
+The table below was made with gear integration at 4 ps, before the benches moved to the
+trapezoidal rule at 8 ps. The clean-clone CI run of commit f15d4f2, at 8 ps, gave err_pct
+0.053, 0.049 and 0.041% at tt, slow and fast.
+
 .. list-table:: Agreement and the parameters behind it, extracted core, ``signoff sim signoff/tultank.toml model --corner CORNER``
    :header-rows: 1
 

@@ -92,11 +92,11 @@ peaks at 739 mV at fast; the sequencer's wait after each edge covers both. The
 start-up bench's head-current figure (startup.head_t90_ns) now includes the loop's own
 settling of the controlled part, so it is printed but not compared with the first cut.
 
-The frequency model (`doc/model.rst`) was run by its own bench, `signoff sim
-signoff/tultank.toml model --corner CORNER`, one corner at a time, on the extracted core.
-Its worst error against the transistors over codes 0 to 15 is 0.054% at tt, 0.050% at
-slow and 0.042% at fast (model.err_pct, against 1%), with gear at 4 ps, and 0.053% at tt with
-the committed trapezoidal step of 8 ps. Its phase-noise
+The frequency model (`doc/model.rst`) is judged by its own bench (model) in every
+sign-off run, on the extracted core; the figures here come from the clean-clone
+`.ci/run` of commit f15d4f2.
+Its worst error against the transistors over codes 0 to 15 is 0.053% at tt, 0.049% at
+slow and 0.041% at fast (model.err_pct, against 1%). Its phase-noise
 estimate at 1 MHz and code 7 is -118.9, -119.0 and -118.5 dBc/Hz (model.pn_1m_dbc,
 stretch row at -105), an estimate from `.noise` at the operating point.
 
