@@ -119,11 +119,14 @@ At the slow corner some operating points are reached only by ngspice's transient
 fallback, which `signoff run` notes for the bank, sense, tran and drift benches.
 `doc/failures.rst` gives the earlier run that showed no node floats in the schematic.
 
-The bank sets the run's length: 26 transients of 70 ns a corner on the extracted core,
-about 45 minutes each. The whole `.ci/run` (commit a98b60b, 8 cores) took
-53.6 minutes, of which the tultank sign-off's benches took 45 minutes and its planted
-fault 7. That is over the 25 minutes that the design review set, and it stands in
-`signoff/pending`.
+The whole `.ci/run` on a clean clone of commit a47026e with an empty HOME took 58.9
+minutes on 8 cores and ended SIGNOFF PASS for both configurations: set-up, the drawn
+core and its sign-off about 5 minutes, the tultank benches 50.8 minutes, and the three
+planted faults 6.6 minutes. signoff started the bank (about 18 minutes a corner at the
+trapezoidal 8 ps step) and the 20 mismatch samples first, and the mixed-signal run
+(cosim, about 26 minutes on one core) and the flow (about 17 minutes) only after them,
+so the cosim run sets the end. That is over the 30 minutes that CI aims at, and it
+stands in `signoff/pending`.
 
 ## Set-up
 
