@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from tultank import testmode
+from tultank import freq, testmode
 
 # 2.5 GHz on 2 nH needs 2.026 pF
 TANK_2G5_PF = 2.0264
@@ -34,13 +34,13 @@ def test_capacitance_known_answer():
 
 
 def test_uniform_bank_has_no_dnl():
-    assert max(abs(value) for value in testmode.step_dnl(uniform_bank())) < 1e-9
+    assert max(abs(value) for value in freq.capacitance_steps(uniform_bank())) < 1e-9
 
 
 @pytest.mark.parametrize("step, dnl", [(1, 0.6), (1, -0.6), (15, 0.4), (15, -0.4)])
 def test_planted_step_has_its_dnl(step, dnl):
     bank = testmode.plant_step(uniform_bank(), step, dnl)
-    steps = testmode.step_dnl(bank)
+    steps = freq.capacitance_steps(bank)
     assert steps[step - 1] == pytest.approx(dnl, abs=1e-9)
     # only the end code moved, so a larger step raises code 0's frequency
     if step == 1:

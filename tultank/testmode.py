@@ -64,13 +64,6 @@ def frequency(capacitance_f, inductance=BENCH_INDUCTANCE):
     return 1.0 / (2 * math.pi * math.sqrt(inductance * capacitance_f))
 
 
-def step_dnl(tank_hz):
-    """DNL of each step 0-1 to 14-15 from 1/f^2, with the LSB taken from codes 0 and 15."""
-    caps = [capacitance(value) for value in tank_hz]
-    lsb = (caps[-1] - caps[0]) / (len(caps) - 1)
-    return [(caps[k] - caps[k - 1]) / lsb - 1 for k in range(1, len(caps))]
-
-
 def plant_step(tank_hz, step, dnl):
     """Moves the end code of step 1 (code 0) or step 15 (code 15) so that step's DNL becomes dnl.
 
