@@ -1,5 +1,7 @@
 CORNER ?= tt
 CODE ?= 7
+SCODE ?= 0
+TEST ?= 0
 CSENS ?= 100f
 CONFIG := signoff/tultank.toml
 CORE := signoff/core.toml
@@ -13,7 +15,19 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture testmode reset flow \
-	model model-bench model-records test-table cosim
+	model model-bench model-records test-table cosim codestep
+
+# INPUT CHECKS
+# A design run refuses a bad code, TEST level, sensor or corner while make reads this file,
+# before anything is built or simulated.
+DESIGN_RUNS := tran bank sense startup drift loop step78 model model-bench
+ifneq ($(filter $(DESIGN_RUNS),$(MAKECMDGOALS)),)
+INPUT_ERROR := $(shell python3 -m tultank.inputs --code='$(CODE)' --scode='$(SCODE)' --test='$(TEST)' \
+	--csens='$(CSENS)' --corner='$(CORNER)' 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(or $(INPUT_ERROR),tultank.inputs failed with no message))
+endif
+endif
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/installed
@@ -25,7 +39,7 @@ $(VENV)/installed: requirements.txt
 
 # DESIGN RUNS
 tran: venv layout
-	signoff sim $(CONFIG) tran --corner $(CORNER) --at code=$(CODE) --at csens=$(CSENS)
+	signoff sim $(CONFIG) tran --corner $(CORNER) --at code=$(CODE) --at csens=$(CSENS) --at test=$(TEST) --at scode=$(SCODE)
 
 bank: venv layout
 	signoff sim $(CONFIG) bank --corner $(CORNER)
@@ -62,6 +76,17 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: venv layout
 	signoff sim benches/crossings.toml crossing --corner $* --out build/signoff/crossings/$*
+
+# CODE CHANGES
+# Not part of the CI run; make -j6 codestep, then read build/signoff/codestep/*/spec. Each run is
+# named CORNER-START-TARGET and lasts 1.5 us, of which the last 100 ns must hold within 0.1 LSB.
+CODESTEPS := slow-7-8 slow-0-15 slow-15-0 fast-7-8 fast-0-15 fast-15-0
+
+codestep: $(addprefix codestep-,$(CODESTEPS))
+
+codestep-%: venv layout
+	signoff sim benches/codestep.toml codestep --corner $(word 1,$(subst -, ,$*)) --at code=$(word 2,$(subst -, ,$*)) \
+		--at target=$(word 3,$(subst -, ,$*)) --at length=1.5u --out build/signoff/codestep/$*
 
 # LAYOUT
 # The benches simulate the core through the project's netlist: Magic's extraction with the MOS fingers merged

@@ -12,7 +12,11 @@ module cosim_seq (
   logic done, fail;
   logic [3:0] fail_step;
 
-  tultank_seq sequencer (
+  // A 32-clock wait and a 64-clock gate at the bench's 1 GHz clock put two codes in 260 ns of transient.
+  tultank_seq #(
+      .SETTLE_CLOCKS(32),
+      .GATE_SHORT   (64)
+  ) sequencer (
       .clk       (clk),
       .rst_n     (rst_n),
       .test      (test),

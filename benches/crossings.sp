@@ -1,5 +1,17 @@
 tultank crossings: the sensor range and TEST mode at codes 0, 7 and 15, each from EN low to the settled window
 .include benches/parts.inc
+.param nodeset=0
+
+* CONVERGENCE AID
+* At ss, 1.32 V, -20 C with 55 uA the drawn core's rhigh string nodes leave the operating point
+* singular, while the schematic converges. Its operating point there (EN low, code 0, 0 fF; the tank,
+* CT, bias and divider levels do not depend on the code) is given as a nodeset, a hint that the
+* solution is then free to leave. The crossing sets nodeset = 1 in benches/crossings.toml.
+.if (nodeset == 1)
+.nodeset v(tankp)=0.45751 v(tankn)=0.45751 v(ct)=0.45755 v(centre)=0.45755 v(lp)=0.45751 v(ln)=0.45755
+.nodeset v(sensp)=0.13853 v(electrode)=0.45751 v(iref)=0.63126 v(xdut.hbias)=0.64051 v(xdut.nbias)=0.63126
+.nodeset v(xdut.control)=0.6966 v(xdut.divp)=1.32 v(xdut.divn)=1.32
+.endif
 
 .control
 set num_threads=1

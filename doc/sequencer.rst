@@ -55,7 +55,13 @@ Ports
 
 The settling wait after TEST rises and after every SCODE change is 128 tester clocks,
 2.56 us at 50 MHz and 12.8 us at 10 MHz. DONE, FAIL and FAIL_STEP hold until the next
-sweep starts.
+sweep starts. The wait and the short gate are module parameters (SETTLE_CLOCKS, 128, and
+GATE_SHORT, 256). Only the mixed-signal bench sets them shorter, and the macro uses the
+defaults.
+
+A tester must read FAIL and FAIL_STEP only once DONE is high. FAIL rises during the
+judgement as soon as a step is flagged, which can be about 700 tester clocks before DONE.
+A reset released while TEST is already high starts a sweep, as a TEST rising edge does.
 
 Operation
 ---------
@@ -160,7 +166,8 @@ again within 31 tester clocks of the gate closing, the code is flagged and the s
 on. A DIVOUT that stops low never returns the gate, and one that stops high during the
 gate holds the acknowledge high. Either way the code and every later dead code are
 flagged, and FAIL_STEP names the step into the first dead code. An overflowing or too low
-count is flagged the same way.
+count is flagged the same way, so an overflow shows only as FAIL with FAIL_STEP at the
+step into the first saturated code. No separate overflow flag leaves the block.
 
 Verification
 ------------

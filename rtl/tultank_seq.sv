@@ -1,5 +1,8 @@
 // Test-mode sequencer that sweeps SCODE, counts DIVOUT over a tester-clock gate and judges every step.
-module tultank_seq (
+module tultank_seq #(
+    parameter int SETTLE_CLOCKS = 128,  // wait after TEST rises and after every SCODE change
+    parameter int GATE_SHORT    = 256   // tester clocks of the short gate
+) (
     input  logic        clk,        // tester clock
     input  logic        rst_n,
     input  logic        test,
@@ -16,9 +19,8 @@ module tultank_seq (
 
   // CONSTANTS
   // The settling wait is counted at the fastest tester clock (50 MHz), so 128 clocks give 2.56 us.
-  localparam int SETTLE_CLOCKS = 128;
+  // Only the mixed-signal bench shortens it and the short gate, to fit a transistor-level run.
   localparam int GATE_LONG     = 1024;
-  localparam int GATE_SHORT    = 256;
   localparam int DRAIN_LIMIT   = 31;
   localparam int SCALE_SHIFT   = 44;
   localparam int DIVIDE_BITS   = 48;

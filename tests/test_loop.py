@@ -6,9 +6,9 @@ import pytest
 from tultank import freq
 
 STEP = 5e-12
-END = 120e-9
+END = 185e-9
 LOAD_IN, LOAD_OUT = 40e-9, 60e-9
-EDGE_DOWN, EDGE_UP = 80e-9, 100e-9
+TEST_UP = 80e-9
 
 
 def ringing(time, start, size, share, period=8e-9):
@@ -21,34 +21,32 @@ def ringing(time, start, size, share, period=8e-9):
     return size * swing / (math.exp(-sigma * first) * math.sin(omega * first))
 
 
-def envelope_of(time, share_in, share_out, settle=True):
+def envelope_of(time, share_in, share_out, settle=True, test=True):
     amplitude = np.full_like(time, 0.5)
     amplitude -= ringing(time, LOAD_IN, 0.02, share_in) * (time < LOAD_OUT)
-    amplitude += ringing(time, LOAD_OUT, 0.02, share_out) * (time < EDGE_DOWN)
+    amplitude += ringing(time, LOAD_OUT, 0.02, share_out) * (time < TEST_UP)
     if not settle:
         amplitude += 0.1 * np.clip((time - LOAD_IN) / 20e-9, 0, 1) * (time < LOAD_OUT)
-    amplitude -= ringing(time, EDGE_DOWN, 0.05, 0.1) * (time < EDGE_UP)
-    amplitude += ringing(time, EDGE_UP, 0.05, 0.1)
+    if test:
+        amplitude -= ringing(time, TEST_UP, 0.05, 0.1)
     return amplitude
 
 
-def write_loop(path, logic, share_in=0.15, share_out=0.15, settle=True, channel=0.0):
-    time = np.arange(0, END, STEP)
-    amplitude = envelope_of(time, share_in, share_out, settle)
+def write_loop(path, test, share_in=0.15, share_out=0.15, settle=True, channel=0.0, end=END):
+    time = np.arange(0, end, STEP)
+    amplitude = envelope_of(time, share_in, share_out, settle, test)
     wave = 0.5 * amplitude * np.sin(2 * math.pi * 2.5e9 * time)
     mark = ((time > LOAD_IN) & (time < LOAD_OUT)).astype(float)
-    level = ((time > EDGE_DOWN) & (time < EDGE_UP)).astype(float)
-    if logic == "v(code3)":
-        level = 1 - level
+    level = (test & (time > TEST_UP)).astype(float)
     columns = [time, 0.6 + wave, 0.6 - wave, mark, 1.2 * level, np.full_like(time, 1.2), np.full_like(time, channel)]
-    names = ["time", "v(tankp)", "v(tankn)", "v(mark)", logic, "v(xdut.xcore.g0)", "v(xdut.xcore.xb0_1.channelp)"]
+    names = ["time", "v(tankp)", "v(tankn)", "v(mark)", "v(test)", "v(xdut.xcore.g0)", "v(xdut.xcore.xb0_1.channelp)"]
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
 
 
 def write_bench(folder, **options):
-    write_loop(folder / "loop_c0.txt", "v(test)", **options)
-    write_loop(folder / "loop_c15.txt", "v(code3)", **options)
+    write_loop(folder / "loop_c0.txt", True, **options)
+    write_loop(folder / "loop_c15.txt", False, **options)
 
 
 def figures(folder, capsys):
@@ -84,8 +82,10 @@ def test_edges_and_varactor(tmp_path, capsys):
     write_bench(tmp_path, channel=1.45)
     result = figures(tmp_path, capsys)
     assert result["amp_min_edges_mv"] == pytest.approx(450, abs=2)
-    assert result["amp_max_edges_mv"] == pytest.approx(550, abs=2)
+    assert result["amp_max_edges_mv"] == pytest.approx(505, abs=2)
     assert result["amp_c0_mv"] == pytest.approx(500, abs=1)
+    assert result["amp_c0_end_mv"] == pytest.approx(500, abs=1)
+    assert result["f_c15_end_ghz"] == pytest.approx(2.5, rel=1e-4)
     assert result["varactor_peak_v"] == pytest.approx(1.45)
 
 
@@ -105,6 +105,13 @@ def test_garbled_run_fails(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert freq.main(["loop", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "truncated" in capsys.readouterr().err
+
+
+def test_edge_too_near_the_end_fails(tmp_path, capsys):
+    write_bench(tmp_path)
+    write_loop(tmp_path / "loop_c0.txt", True, end=TEST_UP + 60e-9)
+    assert freq.main(["loop", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "after its last edge" in capsys.readouterr().err
 
 
 def test_missing_load_step_fails(tmp_path, capsys):

@@ -295,13 +295,15 @@ def head_settle_time(folder, name, start):
 
 
 def startup(folder, vdd, enable=1e-9):
-    times, heads, peaks = [], [], []
-    for case in ("c0_100f", "c0_200f", "c15_100f", "c15_200f"):
+    times, from_enable, heads, peaks = [], [], [], []
+    for case in ("c0_0", "c0_100f", "c0_200f", "c15_100f", "c15_200f"):
         run = Run(folder, f"start_{case}")
-        times.append(settle_time(run.time, run.tank, enable))
+        times.append(start_time(run.time, run.tank, enable))
+        from_enable.append(settle_time(run.time, run.tank, enable))
         heads.append(head_settle_time(folder, f"start_head_{case}", enable))
         peaks.append(run.varactor_peak())
     show("t90_ns", max(times) * 1e9)
+    show("t90_enable_ns", max(from_enable) * 1e9)
     show("head_t90_ns", max(heads) * 1e9)
     show("varactor_peak_v", max(peaks))
 
@@ -369,25 +371,36 @@ def edges_of(time, value, level):
     return np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
 
 
+# An edge is judged only from a run that goes on for this long after it and then passes the
+# extractor's settled checks over its last 20 cycles.
+EDGE_AFTER = 100e-9
+
+
 def loop(folder, vdd):
     overshoots, lowest, highest, peaks_v = [], [], [], []
-    for code, logic in ((0, "v(test)"), (15, "v(code3)")):
-        run = Run(folder, f"loop_c{code}", (TANKP, TANKN, "v(mark)", logic))
+    for code, tests in ((0, 1), (15, 0)):
+        run = Run(folder, f"loop_c{code}", (TANKP, TANKN, "v(mark)", "v(test)"))
         ends, peaks = envelope(run.time, run.tank)
         mark = edges_of(run.time, run.columns["v(mark)"], 0.5)
-        logic_edges = edges_of(run.time, run.columns[logic], vdd / 2)
-        if len(mark) != 2 or len(logic_edges) != 2 or not mark[1] < logic_edges[0]:
-            raise WaveformError(f"{run.name}: expected a load step in and out, then two logic edges")
-        for name, start, stop in (("in", mark[0], mark[1]), ("out", mark[1], logic_edges[0])):
-            share = step_overshoot(ends, peaks, start, stop)
+        test_edges = edges_of(run.time, run.columns["v(test)"], vdd / 2)
+        if len(mark) != 2 or len(test_edges) != tests or (tests and not mark[1] < test_edges[0]):
+            raise WaveformError(f"{run.name}: expected a load step in and out, then {tests} TEST edges")
+        last = test_edges[-1] if tests else mark[1]
+        if run.time[-1] - last < EDGE_AFTER:
+            raise WaveformError(f"{run.name}: the run ends {1e9 * (run.time[-1] - last):.3g} ns after its last edge, "
+                                f"under {1e9 * EDGE_AFTER:.3g} ns")
+        stop = test_edges[0] if tests else run.time[-1]
+        for name, start, end in (("in", mark[0], mark[1]), ("out", mark[1], stop)):
+            share = step_overshoot(ends, peaks, start, end)
             show(f"overshoot_c{code}_{name}_pct", 100 * share)
             overshoots.append(share)
-        after = ends > logic_edges[0]
-        if after.sum() < 10:
-            raise WaveformError(f"{run.name}: too few periods after the logic edges")
-        lowest.append(peaks[after].min())
-        highest.append(peaks[after].max())
+        if tests:
+            after = ends > test_edges[0]
+            lowest.append(peaks[after].min())
+            highest.append(peaks[after].max())
         show(f"amp_c{code}_mv", 1e3 * peaks[(ends > mark[0] - STEP_FINAL) & (ends <= mark[0])].mean())
+        show(f"f_c{code}_end_ghz", run.frequency() / 1e9)
+        show(f"amp_c{code}_end_mv", 1e3 * run.amplitude())
         peaks_v.append(run.varactor_peak())
     show("overshoot_pct", 100 * max(overshoots))
     show("amp_min_edges_mv", 1e3 * min(lowest))
@@ -412,6 +425,174 @@ def crossing(folder, vdd, enable=1e-9):
     ratios = [run.ratio(vdd) for run in runs.values()]
     show("ratio_min", min(ratios))
     show("ratio_max", max(ratios))
+
+
+# ENABLE AND POWER-UP
+# Start-up is timed from the moment the tank first reaches 1 mV after EN. The EN edge itself puts
+# 1 to 5 mV across the tank, because the sense block loads TANKP alone, so the bench's kick is
+# not always what starts the growth. A settled run holds its envelope within 2% over the last
+# 20 ns, which catches a bias or set point that still drifts with a time constant near 100 ns.
+ONSET = 1e-3
+SETTLED_SPAN = 20e-9
+SETTLED_DRIFT = 0.02
+EN = "v(en)"
+
+
+def onset(time, value, start, level=ONSET):
+    """First time at or after start at which |value| reaches level."""
+    index = np.nonzero((time >= start) & (np.abs(value) >= level))[0]
+    if len(index) == 0:
+        raise WaveformError(f"the tank never reaches {1e3 * level:.3g} mV after {1e9 * start:.3g} ns")
+    return time[index[0]]
+
+
+def start_time(time, value, start):
+    """Time from the tank's 1 mV onset after start until it reaches 90% of its final amplitude."""
+    begin = onset(time, value, start)
+    return settle_time(time, value, begin)
+
+
+def settled(time, value, span=SETTLED_SPAN):
+    """Final amplitude, refused unless the mean envelope of the last two spans agrees within 2%."""
+    final = amplitude(time, value, 20)
+    ends, peaks = envelope(time, value)
+    last = ends[-1]
+    early = peaks[(ends > last - 2 * span) & (ends <= last - span)]
+    late = peaks[ends > last - span]
+    if len(early) < 10 or len(late) < 10:
+        raise WaveformError("too few periods to judge the settled amplitude")
+    drift = (late.mean() - early.mean()) / late.mean()
+    if abs(drift) > SETTLED_DRIFT:
+        raise WaveformError(f"the envelope moves by {100 * drift:.3g}% over the last {1e9 * span:.3g} ns (not settled)")
+    return final
+
+
+def logic_edges(run, name, vdd):
+    """Rising and falling edges of a logic net, as (time, 'rise' or 'fall') in order."""
+    value = run.columns[name]
+    found = [(t, "rise") for t in crossings(run.time, value, vdd / 2, "rise")]
+    found += [(t, "fall") for t in crossings(run.time, value, vdd / 2, "fall")]
+    return sorted(found)
+
+
+def enable(folder, vdd):
+    run = Run(folder, "enable", (TANKP, TANKN, EN))
+    edges = logic_edges(run, EN, vdd)
+    if [kind for _, kind in edges] != ["rise", "fall", "rise"]:
+        raise WaveformError(f"{run.name}: EN must rise, fall and rise again, not {[kind for _, kind in edges]}")
+    (_, _), (fall, _), (back, _) = edges
+    before = run.time < fall
+    show("amp_before_mv", 1e3 * amplitude(run.time[before], run.tank[before], 20))
+    final = settled(run.time, run.tank)
+    show("amp_mv", 1e3 * final)
+    ends, peaks = envelope(run.time, run.tank)
+    after = ends > back
+    if after.sum() < 10:
+        raise WaveformError(f"{run.name}: too few periods after EN returns")
+    show("off_ns", 1e9 * (back - fall))
+    show("restart_t90_ns", 1e9 * start_time(run.time, run.tank, back))
+    show("peak_ratio", peaks[after].max() / final)
+    show("varactor_peak_v", run.varactor_peak())
+
+
+def powerup(folder, vdd):
+    run = Run(folder, "powerup", (TANKP, TANKN, EN, "v(vdd)", "v(xdut.hbias)", "v(xdut.xamplitude.mid)", "v(xdut.xamplitude.set)"))
+    supply = run.columns["v(vdd)"]
+    if supply.max() < 0.995 * vdd or supply[0] > 0.05 * vdd:
+        raise WaveformError(f"{run.name}: the supply does not ramp from 0 V to {vdd:.3g} V")
+    edges = logic_edges(run, EN, vdd)
+    if [kind for _, kind in edges] != ["rise"]:
+        raise WaveformError(f"{run.name}: EN must rise once, not {[kind for _, kind in edges]}")
+    rise = edges[0][0]
+    ramped = run.time[np.nonzero(supply >= 0.995 * vdd)[0][0]]
+    if rise < ramped:
+        raise WaveformError(f"{run.name}: EN rises at {1e9 * rise:.3g} ns, before the supply is up at {1e9 * ramped:.3g} ns")
+    show("wait_ns", 1e9 * (rise - ramped))
+    final = settled(run.time, run.tank)
+    show("amp_mv", 1e3 * final)
+    show("t90_ns", 1e9 * start_time(run.time, run.tank, rise))
+
+    # bias error at EN against the end of the run
+    end = run.time >= run.time[-1] - 4e-9
+    at_enable = np.nonzero(run.time >= rise)[0][0]
+    hbias = run.columns["v(xdut.hbias)"]
+    show("hbias_error_mv", 1e3 * (hbias[at_enable] - hbias[end].mean()))
+    offset = run.columns["v(xdut.xamplitude.set)"] - run.columns["v(xdut.xamplitude.mid)"]
+    show("setpoint_error_pct", 100 * (offset[at_enable] / offset[end].mean() - 1))
+    show("varactor_peak_v", run.varactor_peak())
+
+
+def amplitude_mismatch(folder, vdd):
+    run = Run(folder, "mismatch")
+    show("amp_mv", 1e3 * run.amplitude())
+
+
+# CODE CHANGES
+# The frequency is read in windows of 10 tank cycles, every 2 cycles. A code change has
+# settled once every later window lies within 0.1 LSB of the target code's own settled run,
+# in capacitance inferred from 1/f^2, and it must stay there for the run's last 100 ns.
+CHANGE_WINDOW = 10
+CHANGE_HOP = 2
+CHANGE_BAND = 0.1
+CHANGE_HOLD = 100e-9
+
+
+def windowed_frequency(time, value, cycles=CHANGE_WINDOW, hop=CHANGE_HOP):
+    """End times and mean frequencies of sliding windows of whole cycles."""
+    edges = crossings(time, value)
+    if len(edges) < cycles + 1:
+        raise WaveformError(f"{len(edges)} crossings, fewer than the {cycles + 1} for one window")
+    starts = np.arange(0, len(edges) - cycles, hop)
+    return edges[starts + cycles], cycles / (edges[starts + cycles] - edges[starts])
+
+
+def read_codes(path):
+    """The start and target codes that the codestep deck writes, as two integers."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no codes")
+    words = path.read_text().split()
+    if len(words) != 2 or not all(re.fullmatch(r"\d+", word) for word in words):
+        raise WaveformError(f"{path}: unparsed codes {path.read_text().strip()!r}")
+    first, second = (int(word) for word in words)
+    if first == second or max(first, second) > 15:
+        raise WaveformError(f"{path}: no code change from {first} to {second}")
+    return first, second
+
+
+def change_settling(time, tank, edge, f_target, lsb):
+    """Settling time to within CHANGE_BAND LSB of f_target, and the largest excursion in LSB."""
+    ends, frequencies = windowed_frequency(time, tank)
+    after = ends > edge
+    if not after.any():
+        raise WaveformError("no window after the code edge")
+    error = (frequencies[after] ** -2 - f_target ** -2) / lsb
+    ends = ends[after]
+    outside = np.nonzero(np.abs(error) > CHANGE_BAND)[0]
+    if len(outside) and outside[-1] == len(ends) - 1:
+        raise WaveformError(f"the frequency ends outside {CHANGE_BAND} LSB of the target (not settled)")
+    settled = ends[outside[-1] + 1] if len(outside) else ends[0]
+    if time[-1] - settled < CHANGE_HOLD:
+        raise WaveformError(f"the frequency is not within {CHANGE_BAND} LSB for the run's last "
+                            f"{1e9 * CHANGE_HOLD:.3g} ns (not settled)")
+    return settled - edge, worst(error)
+
+
+def codestep(folder, vdd):
+    first, second = read_codes(Path(folder) / "codestep_codes.txt")
+    f_target = Run(folder, "codestep_target").frequency()
+    run = Run(folder, "codestep_run", (TANKP, TANKN, "v(code0)"))
+    edges = edges_of(run.time, run.columns["v(code0)"], vdd / 2)
+    if len(edges) != 1:
+        raise WaveformError(f"{run.name}: {len(edges)} edges on CODE[0], not one")
+    before = run.time < edges[0]
+    f_start = frequency(run.time[before], run.tank[before], 20)
+    lsb = abs(f_target ** -2 - f_start ** -2) / abs(second - first)
+    settle, excursion = change_settling(run.time, run.tank, edges[0], f_target, lsb)
+    show("f_start_ghz", f_start / 1e9)
+    show("f_target_ghz", f_target / 1e9)
+    show("settle_ns", 1e9 * settle)
+    show("excursion_lsb", excursion)
 
 
 # MIXED-SIGNAL RUN
@@ -469,7 +650,8 @@ def cosim(folder, vdd, codes=(0, 1)):
 
 
 BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift,
-           "loop": loop, "crossing": crossing, "cosim": cosim}
+           "loop": loop, "crossing": crossing, "cosim": cosim, "codestep": codestep,
+           "enable": enable, "powerup": powerup, "amplitude_mismatch": amplitude_mismatch}
 
 
 def main(argv=None):
