@@ -10,10 +10,11 @@ option numdgt=8
 
 * RUN LENGTH
 * Trapezoidal at 8 ps reads 0.1% low against 2 ps at a quarter of the time. The loop settles by
-* about 40 ns at slow, code 15, so the last 21 ns of a 55 ns run hold it settled and 4 DIVOUT periods at code 15, 200 fF.
+* about 45 ns at slow, code 15, 200 fF, where a 45 ns run reads 467.3 mV against 469.1 mV at 55 ns
+* and the frequency within 0.003%. The other runs settle sooner.
 set tstep = 8p
-set tstop = 55n
-set tstart = 34n
+set tstop = 45n
+set tstart = 24n
 set nets = ( v(tankp) v(tankn) v(divout)
 + v(xdut.xcore.g0) v(xdut.xcore.xb0_1.channelp) v(xdut.xcore.xb0_1.channeln)
 + v(xdut.xcore.g1) v(xdut.xcore.xb1_1.channelp) v(xdut.xcore.xb1_1.channeln) v(xdut.xcore.xb1_2.channelp) v(xdut.xcore.xb1_2.channeln)

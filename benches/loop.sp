@@ -24,6 +24,10 @@ set nets = ( v(tankp) v(tankn) v(mark) v(test)
 + v(xdut.xcore.g3) v(xdut.xcore.xb3_1.channelp) v(xdut.xcore.xb3_1.channeln) v(xdut.xcore.xb3_2.channelp) v(xdut.xcore.xb3_2.channeln) v(xdut.xcore.xb3_3.channelp) v(xdut.xcore.xb3_3.channeln) v(xdut.xcore.xb3_4.channelp) v(xdut.xcore.xb3_4.channeln)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 
+* STEP
+* The loop's figures are amplitudes and voltages, which read the same at 16 ps as at 8 ps
+* (532.3 against 532.4 mV at tt, code 7), at two thirds of the time. Its frequencies read 0.3 to 0.4% low.
+
 * CODE 0, THEN TEST RISES
 * TEST at SCODE 0 takes the most current. Every edge is followed by 100 ns or more, and the
 * run's last 20 cycles must pass the extractor's settled checks. Leaving TEST and code changes
@@ -32,7 +36,7 @@ alterparam code = 0
 reset
 alter @vtest[pwl] = [ 0 0 110n 0 110.1n $&high ]
 save $nets
-tran 8p 215n 0 8p
+tran 16p 215n 0 16p
 wrdata loop_c0.txt $nets
 destroy all
 
@@ -41,7 +45,7 @@ alterparam code = 15
 reset
 alter @vtest[pwl] = [ 0 0 1u 0 ]
 save $nets
-tran 8p 185n 0 8p
+tran 16p 185n 0 16p
 wrdata loop_c15.txt $nets
 .endc
 .end

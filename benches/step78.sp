@@ -8,13 +8,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* At tt the frequency over the last 20 cycles of a 40 ns run is within 0.011% of a 55 ns run's
-* at code 0 and 0.003% at code 15, under 0.01 LSB.
+* RUN LENGTH
+* At a 16 ps step every frequency reads 0.3 to 0.4% lower than at 8 ps, nearly alike at every code,
+* so the step DNL moves by 0.002 LSB. A 32 ns run reads it within 0.0003 LSB of a 40 ns run (tt).
 foreach code 0 7 8 15
   alterparam code = $code
   reset
   save v(tankp) v(tankn)
-  tran 8p 40n 28n 8p
+  tran 16p 32n 20n 16p
   wrdata step_c{$code}.txt v(tankp) v(tankn)
   destroy all
 end

@@ -103,9 +103,10 @@ Bank measured inside start-up at the slow corner
 With 42 ns per code the bank bench measured the slow corner while the tank was still
 growing. At code 15 the first DIVOUT period of the window held only 6 tank cycles, and
 the ratio read 7.58. With the halved head, start-up at slow takes about 42 ns to 90% (the
-startup bench at slow). Each code now runs for 60 ns and is measured over its last
-24 ns, and the start-up bench runs for 70 ns so that its final amplitude is final. The ratio is now taken from the tank's phase at the ends of the last four DIVOUT
-periods.
+startup bench at slow). The bank now starts every code from its own operating point and
+runs until the amplitude loop has settled, the extractor refuses a window whose period
+or envelope still drifts, and the ratio is taken from the tank's phase at the ends of
+the last four DIVOUT periods.
 
 Tank left floating while disabled
 ---------------------------------
@@ -148,8 +149,8 @@ Bank window too short for DIVOUT
 
 With the bank runs stopped at 45 ns and saved from 27 ns, code 15 with 200 fF and TEST
 mode at SCODE 15 held only four DIVOUT edges beside the tank, and the ratio could not be
-read (bank at tt, first cut). The runs now stop at 55 ns and keep their last 21 ns, which
-hold five edges down to about 2.05 GHz.
+read (bank at tt, first cut). The runs now keep their last 21 ns, which hold five edges
+down to about 2.05 GHz.
 
 Off share of a single varactor
 ------------------------------
@@ -162,8 +163,8 @@ source-drain side, and the switched range over the off capacitance is bounded by
 s/(1-s), 0.67 at s = 0.40. Two varactors sharing a gate at the differential virtual
 ground, each channel biased through its own rhigh, lift the bound to 2s/(1-2s); scratch
 runs gave an off share of 0.31 to 0.35 at tt with code 0 at 2.81 GHz and code 15 at
-2.15 GHz. That unit is not in the committed circuit yet: it changes the technique's
-unit and needs its own review, its probes in the benches and the drawn core.
+2.15 GHz. That shared-gate unit was reviewed on its own (design review, U1 to U5) and
+is the unit of the drawn core.
 
 First amplitude-loop draft stalled
 ----------------------------------
@@ -175,7 +176,8 @@ above its threshold, so the controlled part turned fully off, and the error ampl
 stronger output mirrors and a weaker pull gave 480 mV at 57 ns, still creeping. In that
 run the tank's common-mode step at enable moved the detector bias by 38 mV and the set
 point tap by only 24 mV through the couplers, so the loop chased a moving set point.
-The loop is not in the committed circuit.
+The loop as built (below) presets its integrator until the detector reaches half the set
+point and gives the set point the same coupled charge as the detector bias.
 
 Buried-layer rules of a drawn core
 ----------------------------------
@@ -306,14 +308,14 @@ Sequencer
 Mixed-signal run
 ----------------
 
-With trapezoidal integration the d_cosim run stopped at 119.6 ns with 'timestep too
-small' on the thermal node of a drawn rhigh (cosim at tt). XSPICE lowers trtol to 1 for
-its 'A' devices, and the trapezoidal rule then stalls there. The cosim deck alone runs
-gear, which reads the frequency 0.5% low; its row compares each count with the tank
-cycles of the same run, so the offset cancels. Gear with xtrtol=7, which keeps the usual
-trtol and ran 200 ns in 58% of the time, stopped at 494.6 ns with 'timestep too small' on
-a node of a drawn rhigh string (clean-clone CI run), so the deck keeps trtol at 1 and
-takes about 20 minutes.
+With trapezoidal integration the 850 ns d_cosim run stopped at 119.6 ns with 'timestep
+too small' on the thermal node of a drawn rhigh (cosim at tt). XSPICE lowers trtol to 1
+for its 'A' devices, and either method can then stall on the drawn core's rhigh strings.
+Gear with xtrtol=7 stopped at 494.6 ns on a node of a drawn rhigh string (clean-clone CI
+run), and the 850 ns gear run took about 20 minutes. With the settling wait and the short
+gate made module parameters, the wrapper shortens them and the run lasts 260 ns. There
+gear stopped at 72 ns with too small a step, and the trapezoidal rule at 8 ps ran through
+in 215 s, so the cosim deck now uses it as the other benches do.
 
 Model
 -----

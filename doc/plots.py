@@ -112,12 +112,34 @@ def shift_plot():
     save(figure, "sensor_shift.png")
 
 
+# CODE CHANGE
+
+def code_change_plot(folder):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in ("slow", "fast"):
+        runs = sorted((folder / f"{corner}-7-8" / "spec" / "codestep").glob("*/codestep_run.txt"))
+        if len(runs) != 1:
+            raise SystemExit(f"expected one code-change run at {corner} under {folder}, found {len(runs)}")
+        run = freq.Run(runs[0].parent, "codestep_run")
+        ends, values = freq.windowed_frequency(run.time, run.tank)
+        running = ends > 30e-9
+        axes.plot(ends[running] * 1e9, values[running] / 1e9, color=COLOURS[corner], lw=1, label=corner)
+    axes.axvline(64, color="grey", ls=":", lw=1)
+    axes.set_xlabel("time from the operating point (ns), CODE 7 to 8 at 64 ns")
+    axes.set_ylabel("tank frequency, 10 cycles (GHz)")
+    axes.set_title("code change while running, extracted core", fontsize=9)
+    axes.legend(fontsize=8)
+    save(figure, "code_change.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=ROOT / "build" / "signoff" / "tultank", type=Path,
                         help="output folder of the signoff run")
     parser.add_argument("--model", action="store_true",
                         help="also run the model's cell benches at each corner for the sensor plot")
+    parser.add_argument("--codestep", type=Path, metavar="FOLDER",
+                        help="also plot the 7-to-8 code changes of make codestep (build/signoff/codestep)")
     args = parser.parse_args(argv)
     spec = args.run / "spec"
     if not spec.is_dir():
@@ -128,6 +150,8 @@ def main(argv=None):
     startup_plot(spec)
     if args.model:
         shift_plot()
+    if args.codestep:
+        code_change_plot(args.codestep)
 
 
 if __name__ == "__main__":

@@ -227,14 +227,17 @@ and fails on any.
 
 The cosim bench (`benches/cosim.sp`, at tt) runs the RTL inside ngspice through d_cosim
 and Icarus, with the short gate, driving SCODE of the transistor circuit in TEST mode
-through 200 ohm and counting its DIVOUT. `benches/cosim_seq.sv` wraps the sequencer and
-logs each stored count. The tester clock runs at 1 GHz there, so that two codes fit in
-0.85 us of transient, and each stored count is compared with the DIVOUT cycles of the
-same run inside its gate (cosim.count_error, at most 2 counts, from the synchroniser's
-two to three DIVOUT cycles at each end of the gate). At SCODE 0 and 1 the RTL stored 91
-and 89 against 92.3 and 90.4 cycles. The counter clears on the gate's first synchronised
-cycle, so the counts sit about one below the cycles at every code, which leaves the steps
-unchanged.
+through 200 ohm and counting its DIVOUT. `benches/cosim_seq.sv` wraps the sequencer,
+sets its settling wait to 32 clocks and its short gate to 64, and logs each stored
+count. The tester clock runs at 1 GHz there, so that two codes fit in 260 ns of
+transient, and each stored count is compared with the DIVOUT cycles of the same run
+inside its gate (cosim.count_error, at most 2 counts, from the synchroniser's two to
+three DIVOUT cycles at each end of the gate). At SCODE 0 and 1 the RTL stored 22 and 22
+against 23.11 and 22.84 cycles (count_error 1.11, `signoff sim signoff/tultank.toml cosim`,
+extracted core, 215 s on one core). The counter clears on the gate's first synchronised
+cycle, so the counts sit about one below the cycles at every code, which leaves the
+steps unchanged. The bank has not settled 32 ns after an SCODE change, which the row
+does not need, because each count is judged against the cycles of its own gate.
 
 `make flow` runs `flow/run_flow.py`, which calls the kit's stock OpenROAD flow for
 ihp-sg13g2 with `flow/config.mk` and writes everything under build/flow. The flow repairs

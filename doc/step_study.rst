@@ -113,3 +113,41 @@ With the loop's integrator at 0.8 pF and its 3.7 kohm zero, the slow corner's co
 settles by about 40 ns (469 mV from 40 ns on, 200 fF), so the bank's runs are back at
 55 ns and are read over their last 21 ns.
 
+
+A 16 ps step where only steps and amplitudes count
+--------------------------------------------------
+
+CI's CPU time is dominated by transient length, at about 0.7 CPU-s per simulated
+nanosecond at 8 ps and 0.45 at 16 ps on the extracted core. We ran codes 0, 7, 8 and 15
+at tt, 100 fF, in 40 ns runs read over the 20 cycles before the stop (plain ngspice on
+the netlist that `signoff sim` writes, one run at a time).
+
+.. list-table:: Frequency (GHz) at 8 and 16 ps, trapezoidal
+   :header-rows: 1
+
+   * - Code
+     - 8 ps
+     - 16 ps
+     - Change
+   * - 0
+     - 2.879637
+     - 2.867997
+     - -0.404%
+   * - 7
+     - 2.524175
+     - 2.514771
+     - -0.373%
+   * - 8
+     - 2.483323
+     - 2.474323
+     - -0.362%
+   * - 15
+     - 2.243586
+     - 2.236740
+     - -0.305%
+
+The 7-to-8 step DNL reads 0.0003 LSB at 8 ps and -0.0016 LSB at 16 ps, and the same
+runs read to 32 ns move it by under 0.0005 LSB. The four runs took 127 CPU-s at 8 ps and
+72 CPU-s at 16 ps. The mismatch samples (step78) therefore run 32 ns at 16 ps and are read
+from 20 ns, and the rows that read absolute frequencies (bank, tran, the model's
+transistor runs) keep 8 ps or 4 ps.

@@ -12,7 +12,7 @@ xhead ct hbias control en vdd vss tultank_head
 xamplitude tankp tankn ct control en nbias vdd vss tultank_amplitude
 
 * TANK
-* The core's msb output served the first cut's head levelling and is left open.
+* The core's msb pin, bit 3's gate drive, has no load at the top level and is left open.
 xcore tankp tankn code0 code1 code2 code3 scode0 scode1 scode2 scode3 test msb vdd vss tultank_core
 xsense tankp tankn sensp test vdd vss tultank_sense
 

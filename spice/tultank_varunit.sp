@@ -7,8 +7,8 @@ xcouplen channeln tankn cap_cmim w=13.3u l=13.3u
 
 * VARACTORS
 * Two varactors share the gate, which sits at the differential virtual ground, so each off device carries
-* only its own half of the unit's swing. A single device between the coupling capacitors had its gate held
-* by its own gate-bulk capacitance and took the whole half swing on one junction side.
+* only its own half of the unit's swing. A single device between the coupling capacitors would have its gate
+* held by its own gate-bulk capacitance and take the whole half swing on one junction side.
 xvaractorp channelp g channelp vss sg13_lv_nmos w=228u l=2u ng=114 ; off share 0.31 at tt, 2 um fingers
 xvaractorn channeln g channeln vss sg13_lv_nmos w=228u l=2u ng=114
 

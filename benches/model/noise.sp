@@ -7,7 +7,8 @@ tultank model noise: noise currents of the active devices at their operating poi
 
 * At slow the operating point falls back to ngspice's transient, which stalls on the drawn rhigh
 * strings under the trapezoidal rule of the other benches, so this deck alone runs gear.
-.options method=gear
+* The bench parts choose KLU, which breaks .noise, so this deck takes the default solver back.
+.options method=gear sparse
 
 vfrequency frequency 0 {freq}
 rfrequency frequency 0 1k
