@@ -14,13 +14,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: tran bank sense startup step78 drift loop crossings test pytest signoff cases venv layout gds rules picture testmode reset flow \
+.PHONY: tran bank sense startup step78 drift loop testexit enable powerup crossings test pytest signoff cases venv layout gds rules picture testmode reset flow \
 	model model-bench model-records test-table cosim codestep
 
 # INPUT CHECKS
 # A design run refuses a bad code, TEST level, sensor or corner while make reads this file,
 # before anything is built or simulated.
-DESIGN_RUNS := tran bank sense startup drift loop step78 model model-bench
+DESIGN_RUNS := tran bank sense startup drift loop testexit enable powerup step78 model model-bench
 ifneq ($(filter $(DESIGN_RUNS),$(MAKECMDGOALS)),)
 INPUT_ERROR := $(shell python3 -m tultank.inputs --code='$(CODE)' --scode='$(SCODE)' --test='$(TEST)' \
 	--csens='$(CSENS)' --corner='$(CORNER)' 2>&1)
@@ -44,7 +44,7 @@ tran: venv layout
 bank: venv layout
 	signoff sim $(CONFIG) bank --corner $(CORNER)
 
-sense startup drift loop: venv layout
+sense startup drift loop testexit enable powerup: venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 step78: venv layout
@@ -87,6 +87,14 @@ codestep: $(addprefix codestep-,$(CODESTEPS))
 codestep-%: venv layout
 	signoff sim benches/codestep.toml codestep --corner $(word 1,$(subst -, ,$*)) --at code=$(word 2,$(subst -, ,$*)) \
 		--at target=$(word 3,$(subst -, ,$*)) --at length=1.5u --out build/signoff/codestep/$*
+
+# SUPPLY
+# Not part of the CI run; read build/signoff/pushing/spec and build/signoff/supplystep/spec. Pushing
+# comes from code 7 at the supply less and plus 50 mV, and the step moves the supply up 50 mV and back.
+.PHONY: pushing supplystep
+
+pushing supplystep: venv layout
+	signoff sim benches/supply.toml $@ --corner tt --out build/signoff/$@
 
 # LAYOUT
 # The benches simulate the core through the project's netlist: Magic's extraction with the MOS fingers merged

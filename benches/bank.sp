@@ -9,10 +9,11 @@ set wr_vecnames
 option numdgt=8
 
 * RUN LENGTH
-* Trapezoidal at 8 ps reads 0.1% low against 2 ps at a quarter of the time. The loop settles by
-* about 45 ns at slow, code 15, 200 fF, where a 45 ns run reads 467.3 mV against 469.1 mV at 55 ns
-* and the frequency within 0.003%. The other runs settle sooner.
-set tstep = 8p
+* The extractor corrects each frequency for the trapezoidal step, and corrected runs at 16 ps and
+* 8 ps agree within 0.004% at codes 0 to 15. The loop settles by about 45 ns at slow, code 15,
+* 200 fF, where a 45 ns run reads 467.3 mV against 469.1 mV at 55 ns and the frequency within
+* 0.003%. The other runs settle sooner.
+set tstep = 16p
 set tstop = 45n
 set tstart = 24n
 set nets = ( v(tankp) v(tankn) v(divout)

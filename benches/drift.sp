@@ -10,14 +10,14 @@ option numdgt=8
 
 option temp=-20
 save v(tankp) v(tankn)
-tran 8p 45n 24n 8p
+tran 16p 45n 24n 16p
 wrdata drift_cold.txt v(tankp) v(tankn)
 destroy all
 
 reset
 option temp=85
 save v(tankp) v(tankn)
-tran 8p 45n 24n 8p
+tran 16p 45n 24n 16p
 wrdata drift_hot.txt v(tankp) v(tankn)
 .endc
 .end

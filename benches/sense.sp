@@ -1,4 +1,4 @@
-tultank sense: sensor step at code 7, the reference under TEST, and the reference channel at code 0
+tultank sense: sensor step at code 7
 .include benches/parts.inc
 
 .control
@@ -8,33 +8,16 @@ set wr_vecnames
 option numdgt=8
 
 * SENSOR STEP AT CODE 7
+* Both frequencies are corrected for the trapezoidal step by the extractor, so the shift reads alike
+* at 8 and 16 ps. Code 7 settles sooner than the bank's slowest run, so 45 ns runs are read at their ends.
 foreach sensor 100f 200f
   alterparam code = 7
   alterparam csens = $sensor
   reset
   save v(tankp) v(tankn) v(sensp)
-  tran 8p 60n 36n 8p
+  tran 16p 45n 24n 16p
   wrdata sense_{$sensor}.txt v(tankp) v(tankn) v(sensp)
   destroy all
 end
-
-* REFERENCE IN, ELECTRODE OUT
-alterparam csens = 100f
-alterparam test = 1
-alterparam scode = 7
-reset
-save v(tankp) v(tankn)
-tran 8p 60n 36n 8p
-wrdata sense_ref.txt v(tankp) v(tankn)
-destroy all
-
-* REFERENCE CHANNEL IN NORMAL MODE, LARGEST AMPLITUDE
-alterparam test = 0
-alterparam scode = 0
-alterparam code = 0
-reset
-save v(tankp) v(tankn) v(xdut.xsense.refa) v(xdut.xsense.refb)
-tran 8p 60n 36n 8p
-wrdata sense_code0.txt v(tankp) v(tankn) v(xdut.xsense.refa) v(xdut.xsense.refb)
 .endc
 .end

@@ -9,8 +9,8 @@ set wr_vecnames
 option numdgt=8
 
 * RUN LENGTH
-* At a 16 ps step every frequency reads 0.3 to 0.4% lower than at 8 ps, nearly alike at every code,
-* so the step DNL moves by 0.002 LSB. A 32 ns run reads it within 0.0003 LSB of a 40 ns run (tt).
+* The extractor corrects each frequency for the trapezoidal step, so a 16 ps run reads the step DNL
+* within 0.0002 LSB of an 8 ps run. A 32 ns run reads it within 0.0005 LSB of a 40 ns run (tt).
 foreach code 0 7 8 15
   alterparam code = $code
   reset

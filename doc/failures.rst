@@ -331,6 +331,15 @@ Model
 - ngspice lists each device's noise parts beside its total, and the first sum counted
   3,024 entries, varactors among them. The estimate now keeps device totals only and
   leaves out the varactors, 158 devices in all.
+- Once the fixed part came from block benches, the 5 ns core bench saved from 1.5 ns held
+  fewer than 8 cycles at its 2.2 GHz drive. It now saves from 1 ns.
+- With no fit to a whole-circuit run the model reads every code 0.39 to 0.41% low (code 0,
+  model bench at every corner). A probe in every block's tank pins at tt, code 0 put the
+  difference in the core, which carries 1117 fF in operation against 1126 fF on its bench.
+  The tank's common mode carries 9.6 mV at twice the frequency and 12.9 mV at the
+  frequency itself, because the sense block loads TANKP alone, and driving the core bench
+  with both reads 1118.3 fF. The model has no common-mode term yet, so the offset stands
+  inside the 1% row.
 
 Noise operating point at slow
 -----------------------------
@@ -340,3 +349,37 @@ slow found no operating point by gmin or source stepping, and its transient fall
 under the trapezoidal rule stalled for over 13 minutes on the drawn rhigh strings (model
 at slow, run stopped). The noise deck alone now runs gear, and the same operating point
 then converges through the transient fallback in 18 s.
+
+Leaving TEST
+------------
+
+- With the sensor switch's gate fed through 50 kohm the switch spent nanoseconds near
+  200 ohm after TEST fell, and the amplitude fell to 211 mV (testexit at slow). The gate is
+  now fed through about 1 kohm from a larger inverter, so the switch crosses 200 ohm within
+  a nanosecond, and the channel is held at VDD/10 in both modes.
+- A reference switch that opened within one tank cycle left each 600 fF half charged to
+  the tank voltage of that instant, and one channel started at -0.47 V (slow). The switch's
+  gate now falls through 5 kohm into 75 fF, so it opens over a few cycles.
+- Leaving TEST with no sensor lightens the tank from the reference to the electrode, and
+  the amplitude rose by 48% (474 to 701 mV at slow) before the loop pulled it down. Even
+  with a 9 ns bias that drove the reference channels to -0.29 V. A follower on each channel
+  now sources current whenever it dips towards VSS (-0.18 V at worst).
+- A TEST fall at 50 ns came before slow, code 15 had settled in TEST mode, and the
+  extractor refused the run. The fall is now at 65 ns.
+
+EN low and power-up
+-------------------
+
+- Resetting the release latch alone on EN low left the restart at 1.219 times the settled
+  amplitude at tt, because the preset itself overshoots at code 0 with no sensor (719 mV
+  against 548 mV). The integrator now reaches its preset through 8 kohm, so a short EN low
+  keeps most of the settled control (1.147 at tt).
+- With the latch reset, the half comparator's output glitched to 0.83 V as EN returned
+  after 5 ns (slow). A 1.5 ns arming delay after EN rises masks it.
+- A PMOS-only bypass of the head's bias filter could not pass hbias near 0.45 V at slow,
+  so the fast start uses a transmission gate.
+- A first split of the set point's holds between VDD and VSS (0.675 and 0.325 pF on mid)
+  left the set point 9% high after a supply ramp, because the detector couplers count
+  too. The split that counts them (0.625 and 0.39 pF on mid, 0.893 pF and 85 fF on set)
+  leaves 0.65%.
+

@@ -146,8 +146,45 @@ the netlist that `signoff sim` writes, one run at a time).
      - 2.236740
      - -0.305%
 
-The 7-to-8 step DNL reads 0.0003 LSB at 8 ps and -0.0016 LSB at 16 ps, and the same
-runs read to 32 ns move it by under 0.0005 LSB. The four runs took 127 CPU-s at 8 ps and
-72 CPU-s at 16 ps. The mismatch samples (step78) therefore run 32 ns at 16 ps and are read
-from 20 ns, and the rows that read absolute frequencies (bank, tran, the model's
-transistor runs) keep 8 ps or 4 ps.
+The 7-to-8 step DNL reads 0.0003 LSB at 8 ps and -0.0016 LSB at 16 ps, and the four runs
+took 127 CPU-s at 8 ps and 72 CPU-s at 16 ps.
+
+Step correction
+---------------
+
+Each trapezoidal step turns a lossless LC's phase by 2 atan(w h/2) instead of w h, so a
+run reads its frequency low by about (w h)^2/12. The extractor (tultank.freq) now solves
+that relation over the time steps of each frequency window, so every tank frequency that a
+bench prints is the one at a vanishing step. The same four runs, corrected, agree within
+0.004%.
+
+.. list-table:: Corrected frequency (GHz) at 8 and 16 ps
+   :header-rows: 1
+
+   * - Code
+     - 8 ps
+     - 16 ps
+     - Change
+   * - 0
+     - 2.884673
+     - 2.884613
+     - -0.002%
+   * - 7
+     - 2.527566
+     - 2.527480
+     - -0.003%
+   * - 8
+     - 2.486551
+     - 2.486473
+     - -0.003%
+   * - 15
+     - 2.245966
+     - 2.245917
+     - -0.002%
+
+The corrected step DNL reads 0.00034 LSB at 8 ps and 0.00022 LSB at 16 ps. The model's
+transistor runs showed the same agreement between 4 and 8 ps (doc/model.rst). The bank,
+sense, drift and step78 benches and the model's transistor runs therefore run at 16 ps,
+and the tran bench at 8 ps. DIVOUT is timed against the simulated tank, so the divider
+ratio and the DIVOUT periods use the uncorrected frequency. The correction assumes the
+trapezoidal rule, which every transient bench uses.

@@ -4,7 +4,9 @@
 * Two strings of like rhigh units. String A puts mid at VDD/2 (17/34). String B puts set 0.214 VDD above it
 * (30/42), which regulates the differential peak to 0.45 VDD once the detector's own 5% shortfall is counted,
 * and half at 26/42 for the release. Both taps see 8.5 units to AC ground and hold equal capacitors,
-* so a charge step moves both alike.
+* so a charge step moves both alike. Each hold is split between VDD and VSS in the ratio of its tap,
+* counting the couplers below, so a supply ramp or step moves both taps to their new levels at once
+* rather than through the strings' 100 ns.
 xstring_a1 vss string_a1 vss rhigh w=0.5u l=4u  ; 12 kohm unit
 xstring_a2 string_a1 string_a2 vss rhigh w=0.5u l=4u
 xstring_a3 string_a2 string_a3 vss rhigh w=0.5u l=4u
@@ -81,10 +83,12 @@ xstring_b39 string_b38 string_b39 vss rhigh w=0.5u l=4u
 xstring_b40 string_b39 string_b40 vss rhigh w=0.5u l=4u
 xstring_b41 string_b40 string_b41 vss rhigh w=0.5u l=4u
 xstring_b42 string_b41 vdd vss rhigh w=0.5u l=4u
-xmid_hold mid vss cap_cmim w=26u l=26u  ; 1 pF
-xset_hold set vss cap_cmim w=26u l=26u  ; 1 pF, as on mid
-cmid_hold mid vss 30f  ; wire load estimate, bottom plate
-cset_hold set vss 30f  ; wire load estimate, bottom plate
+xmid_high mid vdd cap_cmim w=20.5u l=20.5u  ; 0.625 pF, bottom plate on vdd
+xmid_low mid vss cap_cmim w=16.2u l=16.2u  ; 0.39 pF
+xset_high set vdd cap_cmim w=24.6u l=24.6u  ; 0.893 pF, bottom plate on vdd
+xset_low set vss cap_cmim w=7.6u l=7.6u  ; 85 fF
+cmid_hold mid vss 30f  ; wire load estimate, bottom plate and route
+cset_hold set vss 30f  ; wire load estimate, route
 
 * COMMON-MODE COPY
 * Tank common-mode steps reach mid through the detector couplers and take the strings about 100 ns to remove.
@@ -123,8 +127,8 @@ xsink_half replica_half nbias vss vss sg13_lv_nmos w=0.8u l=2u
 creplica_half replica_half vss 15f  ; wire load estimate
 
 * LOCAL BIAS
-* Four bias fingers in series give about a quarter of IREF and track it across the corners.
-* A single narrow device gave 9 uA at slow and 17 uA at fast.
+* Four bias fingers in series give about a quarter of IREF and track it across the corners,
+* where a single narrow device would not.
 xlocal_feed_1 local nbias feed_1 vss sg13_lv_nmos w=2u l=0.5u
 xlocal_feed_2 feed_1 nbias feed_2 vss sg13_lv_nmos w=2u l=0.5u
 xlocal_feed_3 feed_2 nbias feed_3 vss sg13_lv_nmos w=2u l=0.5u
@@ -135,8 +139,8 @@ clocal local vss 20f  ; wire load estimate
 * ERROR AMPLIFIER
 * A five-transistor OTA integrates the error onto a small capacitor. Its mirror runs at the converter's
 * current density, so at balance the output sits near the mirror diode's level whatever the corner,
-* and the finite gain adds only a few millivolts of offset. The OTA runs all the time, because enabling it by its tail pulled
-* the control down for 20 ns while the amplitude was still below the set point.
+* and the finite gain adds only a few millivolts of offset. The OTA runs all the time, because switching
+* its tail at EN would pull the control down while the amplitude is still below the set point.
 xtail_error pair_error local vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  ; 26 uA
 xinput_set error_s replica_set pair_error vdd sg13_lv_pmos w=16u l=1u ng=8  ; weak inversion
 xinput_detect error_out detect pair_error vdd sg13_lv_pmos w=16u l=1u ng=8
@@ -158,15 +162,17 @@ xconvert control integ vss vss sg13_lv_nmos w=16u l=1u ng=4  ; 95 uA at the pres
 * Until the detector first reaches the half tap the integrator is tied to a 6:16 copy of the converter,
 * so it does not wind up while the tank grows. The OTA is parked on the same copy through its own
 * switch, which keeps its mirror biased and carries its current, so the integrator's switch carries
-* none. Through one shared switch the OTA's 18 uA lifted the integrator by 0.16 V at slow.
+* none, to avoid the OTA's current lifting the integrator through a shared switch.
 * The copy carries its feed plus the OTA's whole tail, which the OTA sources as long as the tank is
-* below the set point.
+* below the set point. The integrator reaches the copy through 8 kohm, so a short EN low leaves most
+* of the settled control in place and the restart does not climb to the preset's overshoot.
 xpreset_feed preset local vdd vdd sg13_lv_pmos w=3.2u l=0.5u  ; 10 uA, plus 26 uA from the OTA
 xpreset preset preset vss vss sg13_lv_nmos w=6u l=1u ng=2
 xpark_n error_out release_bar preset vss sg13_lv_nmos w=2u l=0.13u
 xpark_p error_out release preset vdd sg13_lv_pmos w=4u l=0.13u
-xpreset_n integ release_bar preset vss sg13_lv_nmos w=2u l=0.13u
-xpreset_p integ release preset vdd sg13_lv_pmos w=4u l=0.13u
+xpreset_slow preset preset_slow vss rhigh w=0.5u l=2.8u  ; 8 kohm, 11 ns with the integrator
+xpreset_n integ release_bar preset_slow vss sg13_lv_nmos w=2u l=0.13u
+xpreset_p integ release preset_slow vdd sg13_lv_pmos w=4u l=0.13u
 
 * RELEASE COMPARATOR
 xtail_half tail_half local vdd vdd sg13_lv_pmos w=2u l=0.5u  ; 6 uA
@@ -176,22 +182,37 @@ xhalf_diode half_a half_a vss vss sg13_lv_nmos w=2u l=1u
 xhalf_mirror half_b half_a vss vss sg13_lv_nmos w=2u l=1u
 xhalf_inv_n half_bar half_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhalf_inv_p half_bar half_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreached_n reached half_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
-xreached_p reached half_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreached_na reached half_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreached_nb reached armed_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreached_pa reached_mid half_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
+xreached_pb reached armed_bar reached_mid vdd sg13_lv_pmos w=2u l=0.13u
+
+* ARMING DELAY
+* The comparator is ignored for about 1.5 ns after EN rises, because the enable step on the tank
+* common mode reaches the detector at once and can trip it while the tank is still dead.
+xarm en armed vss rhigh w=0.5u l=9u  ; about 27 kohm
+xarm_hold armed vss cap_cmim w=7u l=7u  ; 75 fF
+xarm_reset armed en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u  ; clears at once when EN falls
+xarmed_n armed_bar armed vss vss sg13_lv_nmos w=0.5u l=0.13u
+xarmed_p armed_bar armed vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * RELEASE TIMER
-* A heavy code at slow grows too slowly on the preset to reach the half tap in time, and at 1.9 mA
-* it never did (slow, code 15). About 8 ns after EN (15 ns at slow) the latch is set anyway. An earlier
-* timer released the integrator at fast before code 0 had grown, and the windup took it to 840 mV.
+* A heavy code at slow can grow too slowly on the preset to reach the half tap, so about 8 ns after EN
+* (15 ns at slow) the latch is set anyway. A shorter timer would release the integrator at fast before
+* code 0 has grown and let it wind up.
 xtimer en delay vss rhigh w=0.5u l=24u  ; about 67 kohm, 8 ns to the inverter's threshold at tt
 xtimer_hold delay vss cap_cmim w=10u l=10u  ; 150 fF
+xtimer_reset delay en_bar vss vss sg13_lv_nmos w=1u l=0.13u  ; empties the hold in about 0.5 ns
 xlate_bar_n late_bar delay vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlate_bar_p late_bar delay vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlate_n late late_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlate_p late late_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlate_na late late_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlate_nb late en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlate_pa late_mid late_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlate_pb late en_bar late_mid vdd sg13_lv_pmos w=2u l=0.13u
 
 * RELEASE LATCH
-* Set once the half tap is reached or the timer runs out, cleared while EN is low.
+* Set once the half tap is reached or the timer runs out. EN low clears it at once, because both
+* inputs are gated by EN and the timer's hold is emptied, so a restart is held like a first start.
 xen_bar_n en_bar en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xen_bar_p en_bar en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhold_na hold reached vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -210,8 +231,8 @@ xrelease_bar_p release_bar release vdd vdd sg13_lv_pmos w=1u l=0.13u
 * FAST DOWN PATH
 * A transconductor whose output is rectified against a fixed sink, so it is zero up to about 10% above
 * the set point and grows in proportion beyond it. It drives a shunt that takes head current from CT
-* within a nanosecond. Feeding the head's control diode instead was too slow, because that node
-* carries the controlled part's 2 pF gate. The shunt only acts while the integrator catches up.
+* within a nanosecond, where the head's control diode, which carries the controlled part's 2 pF gate,
+* would be too slow. The shunt only acts while the integrator catches up.
 xtail_fast tail_fast local vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  ; 26 uA
 xfast_detect vss detect tail_fast vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; weak inversion for a sharp knee
 xfast_replica shunt_gate replica_set tail_fast vdd sg13_lv_pmos w=16u l=0.5u ng=8

@@ -22,4 +22,17 @@ xhold hbias vdd cap_cmim w=36u l=36u  ; about 1.9 pF, bottom plate on vdd
 chold vdd vss 40f  ; wire load estimate, bottom plate of the hold capacitor
 chbias hbias vss 50f  ; wire load estimate, route to the head
 
+* FAST START
+* A fast supply ramp lifts hbias with VDD through the hold, and the filter alone would take about
+* 76 ns to bring it back. One head finger compares its current with 0.8 IREF, and while it is lower
+* the bypass shorts the filter, so the leg's diode sets hbias within a few nanoseconds. In normal
+* operation the finger carries IREF, the compare node sits near VDD and the bypass is off.
+xstart_sense starved hbias vdd vdd sg13_lv_pmos w=10u l=0.5u  ; one head finger, IREF when settled
+xstart_sink starved nbias vss vss sg13_lv_nmos w=1.6u l=0.5u  ; 0.8 of the reference finger
+xstarving_n starving starved vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstarving_p starving starved vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbypass_p hraw starved hbias vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; passes hbias near VDD
+xbypass_n hraw starving hbias vss sg13_lv_nmos w=10u l=0.13u ng=2  ; passes hbias near its final level
+cstarved starved vss 5f  ; wire load estimate
+
 .ends tultank_bias

@@ -97,3 +97,19 @@ def test_missing_target_fails(tmp_path, capsys):
     (tmp_path / "codestep_target.txt").unlink()
     assert freq.main(["codestep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "no waveform" in capsys.readouterr().err
+
+
+# EXCURSION BEYOND THE SPAN
+# A plain approach stays between the start and the target codes; a bump of 5 LSB leaves the
+# span by about 5 LSB less the part of the step already made at the bump's peak.
+
+def test_plain_approach_stays_inside_the_span(tmp_path, capsys):
+    write_bench(tmp_path, settle_tau=40e-9)
+    assert figures(tmp_path, capsys)["beyond_lsb"] < 0.02
+
+
+def test_bump_leaves_the_span(tmp_path, capsys):
+    write_bench(tmp_path, settle_tau=40e-9, excursion=5.0)
+    result = figures(tmp_path, capsys)
+    assert 4.0 < result["beyond_lsb"] < 5.0
+    assert result["beyond_lsb"] <= abs(result["excursion_lsb"])

@@ -257,7 +257,9 @@ def test_crossing_figures(tmp_path, capsys):
     assert figures["amp_min_mv"] == pytest.approx(430, rel=2e-3)
     assert figures["amp_max_mv"] == pytest.approx(550, rel=2e-3)
     assert figures["varactor_peak_v"] == pytest.approx(1.4)
-    assert figures["divout_max_mhz"] == pytest.approx(362.5, rel=1e-4)
+    # the extractor corrects for the trapezoidal step, which here is the case file's sampling step
+    assert figures["divout_max_mhz"] == pytest.approx(freq.Run(tmp_path, "cross_c0_0").frequency() / 8e6, rel=1e-6)
+    assert figures["divout_max_mhz"] == pytest.approx(362.5, rel=2e-3)
 
 
 def test_crossing_fails_without_a_run(tmp_path, capsys):
@@ -265,3 +267,23 @@ def test_crossing_fails_without_a_run(tmp_path, capsys):
         write_run(tmp_path / f"cross_{name}.txt", 2.5e9, 0.5, 0.2, 0.0)
     assert freq.main(["crossing", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "cross_t15" in capsys.readouterr().err
+
+
+# STEP CORRECTION
+# A lossless LC under the trapezoidal rule turns by 2 atan(w h / 2) a step, so a run at 16 ps
+# of a 2.5 GHz tank reads its frequency 0.52% low.
+
+def test_trapezoidal_correction_known_answer():
+    step, true = 16e-12, 2.5e9
+    read = 2 * math.atan(math.pi * true * step) / (2 * math.pi * step)
+    assert read / true - 1 == pytest.approx(-0.0052, abs=2e-4)
+    assert freq.trapezoidal_frequency(read, np.full(200, step)) == pytest.approx(true, rel=1e-10)
+
+
+def test_trapezoidal_correction_refuses_bad_steps():
+    with pytest.raises(freq.WaveformError):
+        freq.trapezoidal_frequency(2.5e9, [])
+    with pytest.raises(freq.WaveformError):
+        freq.trapezoidal_frequency(2.5e9, [1e-12, 0.0])
+    with pytest.raises(freq.WaveformError):
+        freq.trapezoidal_frequency(2.5e9, np.full(10, 400e-12))

@@ -85,7 +85,8 @@ def test_edges_and_varactor(tmp_path, capsys):
     assert result["amp_max_edges_mv"] == pytest.approx(505, abs=2)
     assert result["amp_c0_mv"] == pytest.approx(500, abs=1)
     assert result["amp_c0_end_mv"] == pytest.approx(500, abs=1)
-    assert result["f_c15_end_ghz"] == pytest.approx(2.5, rel=1e-4)
+    # corrected for the 5 ps sampling step as for a trapezoidal run: (w h)^2 / 12 is 0.05%
+    assert result["f_c15_end_ghz"] == pytest.approx(1e-9 * freq.trapezoidal_frequency(2.5e9, np.full(100, STEP)), rel=1e-4)
     assert result["varactor_peak_v"] == pytest.approx(1.45)
 
 

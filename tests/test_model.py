@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from tultank import model
-from tultank.model import Branch, ModelError, Tank
+from tultank.model import Blocks, Branch, Core, ModelError, Shunt, Tank
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,10 +42,15 @@ def test_series_from_admittance_round_trip():
         model.series_from_admittance(1 / (1j * OMEGA * 2e-9), OMEGA)  # an inductor
 
 
-def lossless_tank():
+def blocks(frequency, fixed=1e-12, off=Branch(1e-9, 50e-15), on=Branch(1e-9, 60e-15), conductance=(0.0, -20e-3)):
+    """One band of a tank with a core whose conductance falls by 20 mS from 0.4 to 0.6 V."""
+    core = Core((0.4, 0.6), (Shunt(fixed, conductance[0]), Shunt(fixed, conductance[1])))
+    return Blocks(frequency, on, off, on, 1e-9, 1.0, Shunt(0.0), Shunt(0.0), core, {}, {})
+
+
+def lossless_tank(fixed=1e-12):
     """A tank whose answer is the plain LC equation: no resistance anywhere, 10 fF a unit step."""
-    off, on = Branch(1e-9, 50e-15), Branch(1e-9, 60e-15)
-    return Tank(on, off, on, sense_resistance=1e-9, coupling=1.0, fixed=1e-12)
+    return Tank((blocks(2.2e9, fixed), blocks(2.9e9, fixed)))
 
 
 def test_tank_against_lc_equation(monkeypatch):
@@ -63,20 +68,105 @@ def test_more_code_and_sensor_lower_the_frequency():
     assert tank.frequency(7, 200e-15) < tank.frequency(7, 0.0)
 
 
-def test_calibration_returns_the_fixed_capacitance():
-    tank = lossless_tank()
-    target = tank.frequency(0)
-    tank.fixed = 0.5e-12
-    assert tank.calibrate(0, 100e-15, target) == pytest.approx(1e-12, rel=1e-6, abs=0)
-    # a wrong frequency must not give the same answer
-    assert tank.calibrate(0, 100e-15, target * 1.01) != pytest.approx(1e-12, rel=1e-3, abs=0)
+def test_blocks_are_read_at_the_operating_frequency(monkeypatch):
+    # the fixed part reads 1.0 pF at 2.2 GHz and 1.1 pF at 2.9 GHz; the answer must be the LC frequency
+    # of the parts as interpolated to that answer, not to either bench frequency
+    monkeypatch.setattr(model, "INDUCTOR_RESISTANCE", 0.0)
+    monkeypatch.setattr(model, "ELECTRODE_RESISTANCE", 0.0)
+    tank = Tank((blocks(2.2e9, 1.0e-12), blocks(2.9e9, 1.1e-12)))
+    frequency = tank.frequency(7, 100e-15)
+    fixed = 1.0e-12 + (frequency - 2.2e9) / 0.7e9 * 0.1e-12
+    assert frequency == pytest.approx(model.lc_frequency(2e-9, fixed + 15 * 50e-15 + 70e-15 + 300e-15), rel=1e-6)
+    assert sum(tank.fixed(7).values()) == pytest.approx(fixed, rel=1e-6)
+    assert lossless_tank(1.0e-12).frequency(7) > frequency > lossless_tank(1.1e-12).frequency(7)
+
+
+def test_fixed_part_is_the_sum_of_the_blocks(monkeypatch):
+    # the fixed part comes from the blocks alone: adding a load across the tank moves every code
+    monkeypatch.setattr(model, "INDUCTOR_RESISTANCE", 0.0)
+    monkeypatch.setattr(model, "ELECTRODE_RESISTANCE", 0.0)
+    plain = lossless_tank()
+    loaded = lossless_tank()
+    for band in loaded.bands:
+        band.loads["div"] = Shunt(20e-15, 0.0)
+    assert sum(loaded.fixed(0).values()) - sum(plain.fixed(0).values()) == pytest.approx(20e-15, rel=1e-6)
+    for code in (0, 15):
+        total = 1.02e-12 + 15 * 50e-15 + code * 10e-15 + 300e-15
+        assert loaded.frequency(code, 100e-15) == pytest.approx(model.lc_frequency(2e-9, total), rel=1e-6)
+
+
+def test_common_mode_balances_the_loss():
+    # the core's conductance falls by 0.1 S/V from 0 at 0.4 V, so 3.2 mS of loss puts the level at 0.432 V
+    core = Core((0.4, 0.6), (Shunt(0.0, 0.0), Shunt(0.0, -20e-3)))
+    assert core.balance(3.2e-3) == pytest.approx(0.432)
+    assert core.at(0.5).conductance == pytest.approx(-10e-3)
+    with pytest.raises(ModelError, match="does not fall"):
+        Core((0.4, 0.6), (Shunt(0.0, -2e-3), Shunt(0.0, 0.0))).balance(1e-3)
+    with pytest.raises(ModelError, match="common mode"):
+        core.check(0.9)
+
+
+def test_no_resonance_outside_the_band():
+    # 10 pF of fixed capacitance resonates near 1.1 GHz, far below the bench frequencies
+    with pytest.raises(ModelError, match="no resonance"):
+        lossless_tank(10e-12).frequency(0)
 
 
 def test_inductor_loss_lowers_the_frequency():
     # Q 10 lowers the resonance by about 1/(2 Q^2)
     lossless = 1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12))
-    tank = Tank(Branch(1e-9, 1e-18), Branch(1e-9, 1e-18), Branch(1e-9, 1e-18), 1e-9, 1.0, fixed=2e-12, test=True)
+    tiny = Branch(1e-9, 1e-18)
+    tank = Tank(tuple(blocks(frequency, 2e-12, tiny, tiny) for frequency in (2.2e9, 2.9e9)), test=True)
     assert tank.frequency(0) / lossless == pytest.approx(1 - 0.5 / 100, abs=5e-4)
+
+
+def test_trapezoidal_correction_known_answer():
+    # an LC at 2.5 GHz run at a fixed step h reads low by about (w h)^2 / 12
+    true, step = 2.5e9, 8e-12
+    read = 2 * np.arctan(math.pi * true * step) / (2 * math.pi * step)
+    assert read / true - 1 == pytest.approx(-(2 * math.pi * true * step) ** 2 / 12, rel=0.02)
+    assert model.trapezoidal_frequency(read, np.full(100, step)) == pytest.approx(true, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.trapezoidal_frequency(read, [])
+
+
+def test_whole_deck_names_its_own_step_and_length():
+    # the printout takes the step and the stop time from the deck that runs
+    deck = model.Transient.of("whole")
+    text = (ROOT / "benches" / "model" / "whole.sp").read_text()
+    words = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")][0]
+    assert deck.step == pytest.approx(model.spice_value(words[4]))
+    assert deck.stop == pytest.approx(model.spice_value(words[2]))
+    assert deck.describe() == f"one {deck.stop * 1e9:.3g} ns run, trapezoidal at {deck.step * 1e12:.3g} ps"
+    assert model.spice_value("8p") == pytest.approx(8e-12) and model.spice_value("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(ModelError):
+        model.spice_value("eight")
+
+
+def test_a_run_that_stops_short_of_its_deck_fails():
+    deck = model.Transient(8e-12, 26e-9, 15e-9)
+    run = model.Measured(2.5e9, 2.503e9, 8e-12, 26e-9, 0.5, 0.4, 0.45)
+    assert run.check(deck) is run
+    with pytest.raises(ModelError, match="stopped at 20"):
+        model.Measured(2.5e9, 2.503e9, 8e-12, 20e-9, 0.5, 0.4, 0.45).check(deck)
+    with pytest.raises(ModelError, match="asks for one 26 ns run, trapezoidal at 8 ps"):
+        model.Measured(2.5e9, 2.503e9, 16e-12, 26e-9, 0.5, 0.4, 0.45).check(deck)
+
+
+def test_loads_bench_takes_the_top_level_apart(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    cells = model.cells_text("")
+    text = model.loads_text(cells)
+    body = text[text.index(".subckt tultank_loads"):text.index(".ends tultank_loads")]
+    assert "tultank_core" not in body and "tultank_sense" not in body
+    assert "tankp_amplitude tankn_amplitude ct_amplitude" in body
+    assert "tankp_div tankn_div" in body and "ct_head" in body
+    for probe in ("vprobe_amplitude_p tankp", "vprobe_div_n tankn", "vprobe_head_ct ct", "vprobe_wiring_ct ct"):
+        assert probe in text
+    # a block that loads the tank without a probe of its own cannot be measured
+    extra = cells.replace(".ends tultank\n", "xextra tankp tankn vss tultank_pair\n.ends tultank\n", 1)
+    with pytest.raises(ModelError, match="no probe"):
+        model.loads_text(extra)
 
 
 def test_leeson_known_answer():
@@ -217,10 +307,11 @@ def test_core_step_must_be_positive(tmp_path):
     # code 15 reading below code 0 is a swapped code or a broken bank
     time = np.linspace(0, 6e-9, 6001)
     drive = 0.25 * np.sin(OMEGA * time)
-    for code, capacitance in ((0, 1.2e-12), (15, 1.1e-12)):
+    for name, capacitance in (("c0_low", 1.2e-12), ("c0_high", 1.2e-12), ("c15_low", 1.1e-12)):
         current = capacitance * 2 * 0.25 * OMEGA * np.cos(OMEGA * time)
-        rows = ["time v(tankp) v(tankn) i(vtankp) i(vtankn)"]
-        rows += [f"{t:.6e} {0.5 + v:.9e} {0.5 - v:.9e} {-i:.9e} {i:.9e}" for t, v, i in zip(time, drive, current)]
-        (tmp_path / f"core_c{code}.txt").write_text("\n".join(rows) + "\n")
+        rows = ["time v(tankp) v(tankn) i(vtankp) i(vtankn) i(vpairp) i(vpairn)"]
+        rows += [f"{t:.6e} {0.5 + v:.9e} {0.5 - v:.9e} {-i:.9e} {i:.9e} {-i / 10:.9e} {i / 10:.9e}"
+                 for t, v, i in zip(time, drive, current)]
+        (tmp_path / f"core_{name}.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(ModelError, match="not positive"):
         model.core_result(tmp_path, 2.5e9, Branch(4.0, 60e-15))

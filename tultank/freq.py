@@ -98,6 +98,35 @@ def frequency(time, value, cycles=10, level=0.0, edge="rise", since=None):
     return cycles / (edges[-1] - edges[0])
 
 
+def trapezoidal_frequency(read, steps):
+    """The frequency that a run read as `read` over the given time steps would have at a vanishing step.
+
+    Each trapezoidal step turns an LC's phase by 2 atan(w h / 2) instead of w h, so a run reads low by
+    about (w h)^2 / 12: 0.12% at 8 ps and 0.48% at 16 ps near 2.5 GHz. Corrected, runs at 8 and 16 ps
+    agree within 0.004% at codes 0 to 15 (time-step study).
+    """
+    steps = np.asarray(steps, dtype=float)
+    if len(steps) == 0 or np.any(steps <= 0) or not read > 0:
+        raise WaveformError("no time steps to correct the frequency for")
+    span = steps.sum()
+
+    def excess(value):
+        return np.sum(2 * np.arctan(math.pi * value * steps)) - 2 * math.pi * read * span
+
+    low, high = read, 2 * read
+    if excess(high) <= 0:
+        raise WaveformError(f"a {steps.max() * 1e12:.3g} ps step is too coarse for {read / 1e9:.4g} GHz")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+        if high - low <= 1e-13 * read:
+            break
+    return (low + high) / 2
+
+
 def amplitude(time, value, cycles=10, edge="rise"):
     """Peak amplitude, half the peak-to-peak value over the last `cycles` periods."""
     edges = crossings(time, value, 0.0, edge)
@@ -175,6 +204,31 @@ TANKP, TANKN, DIVOUT = "v(tankp)", "v(tankn)", "v(divout)"
 CHANNEL_NET = re.compile(r"(v\(.*)\.xb(\d+)_\d+\.channel[pn]\)")
 
 
+def fitted_peak(time, value):
+    """Largest value, each local maximum read from a parabola through it and its two neighbours.
+
+    A sine sampled every 16 ps at 2.5 GHz can miss its top by 0.8% of its swing; the fit leaves
+    under 0.01%. The vertex of a parabola whose middle point is highest stays between its outer points.
+    """
+    peak = float(value.max())
+    middle = np.nonzero((value[1:-1] >= value[:-2]) & (value[1:-1] >= value[2:]))[0] + 1
+    if len(middle) == 0:
+        return peak
+    t0, t1, t2 = time[middle - 1], time[middle], time[middle + 1]
+    v0, v1, v2 = value[middle - 1], value[middle], value[middle + 1]
+    slope_left = (v1 - v0) / (t1 - t0)
+    slope_right = (v2 - v1) / (t2 - t1)
+    curvature = (slope_right - slope_left) / (t2 - t0)
+    bent = curvature < 0
+    if not bent.any():
+        return peak
+    slope_left, t0, t1, v1, curvature = (x[bent] for x in (slope_left, t0, t1, v1, curvature))
+    # parabola v1 + (t - t1) * (slope_left + curvature * (t - t0)), at its vertex
+    vertex = np.clip((t0 + t1) / 2 - slope_left / (2 * curvature), t0, time[middle[bent] + 1])
+    top = v1 + (vertex - t1) * (slope_left + curvature * (vertex - t0))
+    return max(peak, float(top.max()))
+
+
 class Run:
     """One transient of a bench, as its deck wrote it."""
 
@@ -184,8 +238,15 @@ class Run:
         self.time = self.columns["time"]
         self.tank = self.columns[TANKP] - self.columns[TANKN]
 
-    def frequency(self, cycles=20):
+    def raw_frequency(self, cycles=20):
+        """The frequency as simulated, against which DIVOUT and other waveforms of the run are timed."""
         return frequency(self.time, self.tank, cycles)
+
+    def frequency(self, cycles=20):
+        """The circuit's frequency: the simulated one corrected for the trapezoidal steps in its window."""
+        read = self.raw_frequency(cycles)
+        window = self.time >= self.time[-1] - cycles / read
+        return trapezoidal_frequency(read, np.diff(self.time[window]))
 
     def amplitude(self, cycles=20):
         return amplitude(self.time, self.tank, cycles)
@@ -220,7 +281,7 @@ class Run:
                 if gate not in self.columns:
                     raise WaveformError(f"{self.name}: {name} saved without {gate}")
                 g, ch = self.columns[gate], self.columns[name]
-                value = max(np.abs(g - ch).max(), np.abs(g).max(), np.abs(ch).max())
+                value = max(fitted_peak(self.time, np.abs(pair)) for pair in (g - ch, g, ch))
                 peak = value if peak is None else max(peak, value)
         if peak is None:
             raise WaveformError(f"{self.name}: no varactor nets saved")
@@ -274,10 +335,6 @@ def sense(folder, vdd):
     # SENSN is the TANKN net, so the electrode's DC is the mean of SENSP against TANKN
     across = low.columns["v(sensp)"] - low.columns[TANKN]
     show("electrode_dc_mv", 1e3 * np.trapezoid(across, low.time) / (low.time[-1] - low.time[0]))
-    reference = Run(folder, "sense_ref")
-    show("f_reference_ghz", reference.frequency() / 1e9)
-    normal = read(Path(folder) / "sense_code0.txt", ("v(xdut.xsense.refa)", "v(xdut.xsense.refb)"))
-    show("ref_channel_min_v", min(normal["v(xdut.xsense.refa)"].min(), normal["v(xdut.xsense.refb)"].min()))
 
 
 def head_settle_time(folder, name, start):
@@ -527,6 +584,93 @@ def amplitude_mismatch(folder, vdd):
     show("amp_mv", 1e3 * run.amplitude())
 
 
+# SUPPLY CHANGES
+# Pushing comes from two runs, at the nominal supply less and plus 50 mV. The change is about
+# 0.01% of the frequency, so each run's last two windows of 20 cycles must agree within a tenth
+# of it. After a supply step the envelope, smoothed over 10 periods, must stay within 1% of its
+# settled value; the settling time runs from the step to the last period outside that band. The
+# settled value is the mean of the last 20 ns, and the 20 ns before must agree within a tenth of
+# the band, or a slow tail would pass for a settled one.
+PUSH_CYCLES = 20
+PUSH_AGREEMENT = 0.1
+SUPPLY_BAND = 0.01
+SUPPLY_DRIFT = 0.001
+SUPPLY_SMOOTHING = 10
+
+
+def last_two_frequencies(run, cycles=PUSH_CYCLES):
+    """Mean frequency over the last `cycles` periods and over the `cycles` periods before them."""
+    edges = crossings(run.time, run.tank)
+    if len(edges) < 2 * cycles + 1:
+        raise WaveformError(f"{run.name}: {len(edges)} crossings, fewer than the {2 * cycles + 1} for two windows")
+    last, previous = edges[-(cycles + 1):], edges[-(2 * cycles + 1):-cycles]
+    return cycles / (last[-1] - last[0]), cycles / (previous[-1] - previous[0])
+
+
+def pushing(folder, vdd):
+    levels, frequencies, wanders = [], [], []
+    for name in ("push_low", "push_high"):
+        run = Run(folder, name, (TANKP, TANKN, "v(vdd)"))
+        supply = run.columns["v(vdd)"]
+        if supply.max() - supply.min() > 1e-3:
+            raise WaveformError(f"{run.name}: the supply moves during the run")
+        last, previous = last_two_frequencies(run)
+        levels.append(supply.mean())
+        frequencies.append(last)
+        wanders.append(abs(last - previous))
+        show(f"f_{name.removeprefix('push_')}_ghz", last / 1e9)
+    change = levels[1] - levels[0]
+    if change < 0.05:
+        raise WaveformError(f"the two runs differ by {1e3 * change:.3g} mV of supply, not 100 mV")
+    shift = frequencies[1] - frequencies[0]
+    if max(wanders) > PUSH_AGREEMENT * abs(shift):
+        raise WaveformError(f"a run's frequency still moves by {max(wanders) / 1e3:.3g} kHz against a change of "
+                            f"{shift / 1e3:.3g} kHz (not settled)")
+    show("pushing_mhz_per_v", shift / change / 1e6)
+
+
+def supply_settling(ends, peaks, edge, stop):
+    """Settled envelope after a supply edge, and the time from the edge until it stays within the band."""
+    window = (ends > edge) & (ends <= stop)
+    if window.sum() < 4 * SUPPLY_SMOOTHING:
+        raise WaveformError(f"{window.sum()} periods after the edge at {1e9 * edge:.3g} ns, too few")
+    ends, peaks = ends[window], peaks[window]
+    smooth = np.convolve(peaks, np.ones(SUPPLY_SMOOTHING) / SUPPLY_SMOOTHING, mode="valid")
+    smooth_ends = ends[SUPPLY_SMOOTHING - 1:]
+    late = smooth_ends > stop - SETTLED_SPAN
+    early = (smooth_ends > stop - 2 * SETTLED_SPAN) & ~late
+    if not early.any() or not late.any():
+        raise WaveformError(f"the run after the edge at {1e9 * edge:.3g} ns is shorter than {2e9 * SETTLED_SPAN:.3g} ns")
+    final = smooth[late].mean()
+    if abs(smooth[early].mean() - final) > SUPPLY_DRIFT * final:
+        raise WaveformError(f"the envelope after the edge at {1e9 * edge:.3g} ns still moves (not settled)")
+    outside = np.nonzero(np.abs(smooth - final) > SUPPLY_BAND * final)[0]
+    if len(outside) and smooth_ends[outside[-1]] > stop - SETTLED_SPAN:
+        raise WaveformError(f"the envelope after the edge at {1e9 * edge:.3g} ns leaves the band in its last "
+                            f"{1e9 * SETTLED_SPAN:.3g} ns (not settled)")
+    settled_at = smooth_ends[outside[-1] + 1] if len(outside) else smooth_ends[0]
+    return final, settled_at - edge
+
+
+def supplystep(folder, vdd):
+    run = Run(folder, "supplystep", (TANKP, TANKN, "v(vdd)"))
+    supply = run.columns["v(vdd)"]
+    low, high = supply.min(), supply.max()
+    if high - low < 0.04:
+        raise WaveformError(f"{run.name}: the supply steps by {1e3 * (high - low):.3g} mV, not 50 mV")
+    edges = edges_of(run.time, supply, (low + high) / 2)
+    if len(edges) != 2 or not supply[0] < (low + high) / 2:
+        raise WaveformError(f"{run.name}: the supply must step up once and back down once")
+    up, down = edges
+    before = run.time < up
+    show("amp_nominal_mv", 1e3 * amplitude(run.time[before], run.tank[before], 20))
+    ends, peaks = envelope(run.time, run.tank)
+    for name, edge, stop in (("up", up, down), ("down", down, run.time[-1])):
+        final, settle = supply_settling(ends, peaks, edge, stop)
+        show(f"amp_{name}_mv", 1e3 * final)
+        show(f"settle_{name}_ns", 1e9 * settle)
+
+
 # CODE CHANGES
 # The frequency is read in windows of 10 tank cycles, every 2 cycles. A code change has
 # settled once every later window lies within 0.1 LSB of the target code's own settled run,
@@ -578,9 +722,18 @@ def change_settling(time, tank, edge, f_target, lsb):
     return settled - edge, worst(error)
 
 
+def beyond_span(time, tank, edge, f_start, f_target, lsb):
+    """Largest excursion after the edge outside the span from the start code to the target, in LSB."""
+    ends, frequencies = windowed_frequency(time, tank)
+    error = (frequencies[ends > edge] ** -2 - f_target ** -2) / lsb
+    start = (f_start ** -2 - f_target ** -2) / lsb
+    low, high = min(start, 0.0), max(start, 0.0)
+    return max(error.max() - high, low - error.min(), 0.0)
+
+
 def codestep(folder, vdd):
     first, second = read_codes(Path(folder) / "codestep_codes.txt")
-    f_target = Run(folder, "codestep_target").frequency()
+    f_target = Run(folder, "codestep_target").raw_frequency()
     run = Run(folder, "codestep_run", (TANKP, TANKN, "v(code0)"))
     edges = edges_of(run.time, run.columns["v(code0)"], vdd / 2)
     if len(edges) != 1:
@@ -593,6 +746,7 @@ def codestep(folder, vdd):
     show("f_target_ghz", f_target / 1e9)
     show("settle_ns", 1e9 * settle)
     show("excursion_lsb", excursion)
+    show("beyond_lsb", beyond_span(run.time, run.tank, edges[0], f_start, f_target, lsb))
 
 
 # MIXED-SIGNAL RUN
@@ -649,9 +803,105 @@ def cosim(folder, vdd, codes=(0, 1)):
     show("count_error", max(errors))
 
 
+# LEAVING TEST
+# TEST falls once, after a self-test state that must pass the settled checks over the 2 x 10 ns
+# before the edge. Each run goes on for 120 ns after the edge and must pass them over its last
+# 2 x 20 ns. The amplitude row starts 50 ns after the edge. DIVOUT periods are counted from 20 ns
+# before the edge to the end and given in tank periods of the settled end. A tank cycle that the
+# divider loses or adds then reads near 9 or 7, while the TEST-mode periods read 7.7 to 8.3, because
+# the reference and the electrode differ. Peaks and troughs are read with fitted_peak.
+EXIT_SPAN = 10e-9
+EXIT_AFTER = 120e-9
+EXIT_ALLOWANCE = 50e-9
+TEST = "v(test)"
+REFERENCE_CHANNELS = ("v(xdut.xsense.refa)", "v(xdut.xsense.refb)")
+
+
+def fitted_envelope(time, value):
+    """Peak of |value| in each period, read with fitted_peak, with the period's end time."""
+    edges = crossings(time, value)
+    if len(edges) < 3:
+        raise WaveformError(f"{len(edges)} crossings, too few for an envelope")
+    ends, peaks = [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        window = (time >= start) & (time <= end)
+        if window.sum() >= 3:
+            ends.append(end)
+            peaks.append(fitted_peak(time[window], np.abs(value[window])))
+    if not ends:
+        raise WaveformError("no period with enough points for an envelope")
+    return np.array(ends), np.array(peaks)
+
+
+def fitted_trough(time, value):
+    """Lowest value, each local minimum read from a parabola as in fitted_peak."""
+    return -fitted_peak(time, -value)
+
+
+def divout_periods(time, divout, vdd, start, period):
+    """DIVOUT periods from start to the end, in units of period.
+
+    The open spans before the first rising edge and after the last one count as periods at
+    least that long, so a DIVOUT that stops or starts late shows as a long period.
+    """
+    if divout.max() < 0.9 * vdd or divout.min() > 0.1 * vdd:
+        raise WaveformError("DIVOUT does not swing rail to rail")
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"no record from {1e9 * start:.3g} ns")
+    edges = crossings(time, divout, vdd / 2, "rise")
+    edges = edges[edges >= start]
+    if len(edges) < 2:
+        raise WaveformError(f"{len(edges)} DIVOUT rising edges after {1e9 * start:.3g} ns, fewer than 2")
+    periods = np.diff(edges) / period
+    open_spans = np.array([edges[0] - start, time[-1] - edges[-1]]) / period
+    return periods, open_spans
+
+
+def testexit(folder, vdd):
+    lowest, shortest, longest, channels, varactors = [], [], [], [], []
+    for code in (0, 15):
+        for sensor in ("0", "200f"):
+            run = Run(folder, f"exit_c{code}_{sensor}", (TANKP, TANKN, DIVOUT, TEST) + REFERENCE_CHANNELS)
+            edges = logic_edges(run, TEST, vdd)
+            if [kind for _, kind in edges] != ["fall"] or run.columns[TEST][0] < vdd / 2:
+                raise WaveformError(f"{run.name}: TEST must start high and fall once, not {[kind for _, kind in edges]}")
+            fall = edges[0][0]
+            if run.time[-1] - fall < EXIT_AFTER:
+                raise WaveformError(f"{run.name}: the run ends {1e9 * (run.time[-1] - fall):.3g} ns after the TEST fall, "
+                                    f"under {1e9 * EXIT_AFTER:.3g} ns")
+            before = run.time < fall
+            try:
+                frequency(run.time[before], run.tank[before], 20)
+                settled(run.time[before], run.tank[before], EXIT_SPAN)
+            except WaveformError as error:
+                raise WaveformError(f"{run.name}: the self-test state before the edge: {error}") from None
+            show(f"amp_c{code}_{sensor}_end_mv", 1e3 * settled(run.time, run.tank))
+            period = 1 / run.raw_frequency()
+
+            ends, peaks = fitted_envelope(run.time, run.tank)
+            late = ends > fall + EXIT_ALLOWANCE
+            if late.sum() < 10:
+                raise WaveformError(f"{run.name}: too few periods after the settling allowance")
+            lowest.append(peaks[late].min())
+
+            periods, open_spans = divout_periods(run.time, run.columns[DIVOUT], vdd, fall - 2 * EXIT_SPAN, period)
+            shortest.append(periods.min())
+            longest.append(max(periods.max(), open_spans.max()))
+
+            after = run.time >= fall
+            channels.append(min(fitted_trough(run.time[after], run.columns[name][after]) for name in REFERENCE_CHANNELS))
+            varactors.append(run.varactor_peak())
+    show("amp_min_mv", 1e3 * min(lowest))
+    show("divout_period_min", min(shortest))
+    show("divout_period_max", max(longest))
+    show("varactor_peak_v", max(varactors))
+    show("ref_channel_min_v", min(channels))
+
+
 BENCHES = {"bank": bank, "step78": step78, "sense": sense, "startup": startup, "tran": tran, "drift": drift,
            "loop": loop, "crossing": crossing, "cosim": cosim, "codestep": codestep,
-           "enable": enable, "powerup": powerup, "amplitude_mismatch": amplitude_mismatch}
+           "enable": enable, "powerup": powerup, "amplitude_mismatch": amplitude_mismatch,
+           "pushing": pushing, "supplystep": supplystep, "testexit": testexit}
 
 
 def main(argv=None):

@@ -5,11 +5,12 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, fields, is_dataclass
 from pathlib import Path
 
 import numpy as np
@@ -35,10 +36,26 @@ SENSOR_NOMINAL = 100e-15
 # DESIGN
 UNITS = 15
 CODES = 16
-SET_POINT = 0.45  # the amplitude loop's differential peak over VDD
-BENCH_FREQUENCY = 2.5e9
+# The amplitude loop's set point, a differential peak of 0.45 VDD: the set tap sits 0.214 VDD above mid,
+# and the detector reads about 5% short of the single-ended peak.
+SET_POINT = 0.45
+CORE_LEVELS = (0.42, 0.56)  # tank common mode (V) of the core bench, bracketing the pair's operating point
+LEVEL_REACH = 0.1  # how far beyond them the balance may lie (V)
+
+# BENCH FREQUENCIES
+# Codes 0 to 15 span 2.17 to 2.94 GHz over the corners with 100 fF. Every block is driven at both ends
+# of that band and its admittance is interpolated to each code's own frequency.
+BENCH_FREQUENCIES = (2.2e9, 2.9e9)
+BAND_REACH = 0.4e9  # how far beyond the band the model may extrapolate (0 fF at fast, code 0, is 3.03 GHz)
+BENCH_FREQUENCY = 2.5e9  # mismatch sample and the printed unit step
 MISMATCH_UNITS = 16
 MISMATCH_SEED = 1
+
+# WHOLE-CIRCUIT RUNS
+# A 10 mA kick of 90 ps starts the tank at 0.4 to 0.6 V, near the loop's set point, instead of the
+# start-up bench's 1 mV, so that the slow corner's code 15 passes the settled check by 22 ns.
+# Only the settled frequency is read.
+WHOLE_KICK = 10e-3
 OFFSET = 1e6
 BOLTZMANN = 1.380649e-23
 
@@ -109,70 +126,188 @@ class Branch:
 
 
 @dataclass
-class Tank:
-    """The tank at one corner: bench inductor, bank units, sensor path and fixed capacitance.
+class Shunt:
+    """A capacitance and a conductance in parallel across the tank."""
+    capacitance: float
+    conductance: float = 0.0
+
+    def admittance(self, omega):
+        return self.conductance + 1j * omega * self.capacitance
+
+
+def shunt_from_admittance(admittance, omega):
+    return Shunt(admittance.imag / omega, admittance.real)
+
+
+@dataclass
+class Core:
+    """The drawn core's fixed part (its code-0 admittance less 15 off units) at two common-mode levels.
+
+    The pair's current, and with it its capacitance, follows the tank's common mode. The amplitude loop
+    moves the head current until the pair's negative conductance cancels the rest of the tank's loss,
+    so the level in operation is the one at which the core's conductance balances that loss.
+    """
+    levels: tuple  # common-mode levels of the core bench (V)
+    shunts: tuple  # the core's fixed part at each level
+    pair: tuple = (Shunt(0.0), Shunt(0.0))  # the pair's schematic alone at each level
+
+    def balance(self, loss):
+        """Common-mode level at which the core's conductance is minus loss."""
+        (low, high), (first, second) = self.levels, self.shunts
+        slope = (second.conductance - first.conductance) / (high - low)
+        if not slope < 0:
+            raise ModelError("the core's conductance does not fall as the tank's common mode rises")
+        return low + (-loss - first.conductance) / slope
+
+    def at(self, level, shunts=None):
+        (low, high), (first, second) = self.levels, shunts or self.shunts
+        share = (level - low) / (high - low)
+        return Shunt(first.capacitance + share * (second.capacitance - first.capacitance),
+                     first.conductance + share * (second.conductance - first.conductance))
+
+    def pair_at(self, level):
+        return self.at(level, self.pair)
+
+    def check(self, level):
+        low, high = self.levels
+        if not low - LEVEL_REACH <= level <= high + LEVEL_REACH:
+            raise ModelError(f"the loop would hold the tank's common mode at {level:.3f} V, beyond the core bench's "
+                             f"{low:g} and {high:g} V by more than {LEVEL_REACH:g} V")
+        return level
+
+
+def blend(first, second, share):
+    """Two like records mixed field by field, first at share 0 and second at share 1."""
+    if isinstance(first, dict):
+        return {name: blend(first[name], second[name], share) for name in first}
+    if isinstance(first, tuple):
+        return tuple(blend(one, other, share) for one, other in zip(first, second))
+    if is_dataclass(first):
+        return type(first)(**{field.name: blend(getattr(first, field.name), getattr(second, field.name), share)
+                              for field in fields(first)})
+    return first + share * (second - first)
+
+
+@dataclass
+class Blocks:
+    """Every block across the tank, read at one bench frequency.
 
     unit_on and unit_off are one unit cell from its schematic. drawn_on is an on unit of the drawn core,
-    fitted so that drawn_on less unit_off is the core's own step per unit. Its off units' extra
-    capacitance is code-independent and lands in the fixed capacitance.
+    fitted so that drawn_on less unit_off is the core's own step per unit. The off units' extra
+    capacitance in the drawn core does not depend on the code and lands in the core's fixed part.
     """
+    frequency: float
     unit_on: Branch
     unit_off: Branch
     drawn_on: Branch
     sense_resistance: float  # switch and coupling path, without the electrode's own 10 ohm
     coupling: float  # the sensor path's series capacitance
-    sense_rest: complex = 0j  # the rest of the sense block, as capacitance (real) and conductance (imaginary)
-    test_mode: complex = 0j  # the whole sense block under TEST, electrode out, likewise
-    fixed: float = 0.0
+    sense_rest: Shunt  # the rest of the sense block in normal mode
+    test_mode: Shunt  # the whole sense block under TEST, electrode out
+    core: Core  # the pair, the off bank's parasitics and the core's wiring
+    loads: dict  # the amplitude loop's detector, the divider input and the top level's wiring, by name
+    centre: dict  # the same blocks and the head at CT, at twice the frequency
+
+
+@dataclass
+class Tank:
+    """The tank at one corner: the bench inductor and electrode, and every block from its own bench.
+
+    The oscillator runs where the susceptance across the tank is zero. The amplitude loop holds the swing
+    at its set point by moving the head current, and with it the tank's common mode, until the pair's
+    negative conductance cancels the rest of the loss. Both the frequency and that level are solved here
+    from the block admittances, each taken at the frequency being tried.
+    """
+    bands: tuple  # Blocks at the lower and the upper bench frequency
     test: bool = False  # TEST mode: the 300 fF reference in, the electrode out
 
-    def electrode(self, omega, csens):
+    def search(self):
+        """Lowest and highest frequency (rad/s) at which the blocks may be read."""
+        low, high = self.bands[0].frequency, self.bands[-1].frequency
+        return 2 * math.pi * (low - BAND_REACH), 2 * math.pi * (high + BAND_REACH)
+
+    def blocks(self, omega):
+        low, high = self.bands
+        if high.frequency == low.frequency:
+            return low
+        share = (omega / (2 * math.pi) - low.frequency) / (high.frequency - low.frequency)
+        return blend(low, high, share)
+
+    def electrode(self, omega, csens, blocks=None):
         check_sensor(csens)
         if self.test:
             return 0j
-        impedance = (self.sense_resistance + ELECTRODE_RESISTANCE + 1 / (1j * omega * (ELECTRODE_BASE + csens))
-                     + 1 / (1j * omega * self.coupling))
+        blocks = blocks or self.blocks(omega)
+        impedance = (blocks.sense_resistance + ELECTRODE_RESISTANCE + 1 / (1j * omega * (ELECTRODE_BASE + csens))
+                     + 1 / (1j * omega * blocks.coupling))
         return 1.0 / impedance
 
-    def bank(self, omega, code):
+    def bank(self, omega, code, blocks=None):
         on = bits(code)
-        return on * self.drawn_on.admittance(omega) + (UNITS - on) * self.unit_off.admittance(omega)
+        blocks = blocks or self.blocks(omega)
+        return on * blocks.drawn_on.admittance(omega) + (UNITS - on) * blocks.unit_off.admittance(omega)
 
-    def capacitive(self, omega, code, csens):
-        """Every admittance across the tank except the inductor's."""
-        sense = self.test_mode if self.test else self.sense_rest
-        rest = sense.real * 1j * omega + sense.imag
-        return self.bank(omega, code) + self.electrode(omega, csens) + rest + 1j * omega * self.fixed
+    def outside(self, omega, code, csens):
+        """Every admittance across the tank except the core's fixed part."""
+        blocks = self.blocks(omega)
+        sense = blocks.test_mode if self.test else blocks.sense_rest
+        loads = sum(shunt.admittance(omega) for shunt in blocks.loads.values())
+        return (inductor_admittance(omega) + self.bank(omega, code, blocks) + self.electrode(omega, csens, blocks)
+                + sense.admittance(omega) + loads)
+
+    def level(self, omega, code, csens=SENSOR_NOMINAL):
+        """The tank's common mode in operation, where the core's conductance cancels the rest of the loss."""
+        return self.blocks(omega).core.balance(self.outside(omega, code, csens).real)
+
+    def total(self, omega, code, csens):
+        core = self.blocks(omega).core
+        return self.outside(omega, code, csens) + core.at(self.level(omega, code, csens)).admittance(omega)
 
     def frequency(self, code, csens=SENSOR_NOMINAL):
         """Frequency at which the tank's susceptance is zero."""
         def susceptance(omega):
-            return (self.capacitive(omega, code, csens) + inductor_admittance(omega)).imag
-        low, high = 2 * math.pi * 0.5e9, 2 * math.pi * 10e9
+            return self.total(omega, code, csens).imag
+        low, high = self.search()
         if susceptance(low) * susceptance(high) > 0:
-            raise ModelError(f"no resonance between 0.5 and 10 GHz at code {code}")
-        return brentq(susceptance, low, high, xtol=1e-3, rtol=1e-12) / (2 * math.pi)
+            raise ModelError(f"no resonance at code {code} between {low / 2e9 / math.pi:.2f} and "
+                             f"{high / 2e9 / math.pi:.2f} GHz, the band that the blocks were read over")
+        omega = brentq(susceptance, low, high, xtol=1e-3, rtol=1e-12)
+        self.blocks(omega).core.check(self.level(omega, code, csens))
+        return omega / (2 * math.pi)
 
-    def calibrate(self, code, csens, measured):
-        """Set the fixed capacitance so that the model gives the measured frequency."""
-        self.fixed = 0.0
-        omega = 2 * math.pi * measured
-        rest = self.capacitive(omega, code, csens) + inductor_admittance(omega)
-        self.fixed = -rest.imag / omega
-        if self.fixed < 0:
-            raise ModelError(f"negative fixed capacitance {self.fixed * 1e15:.4g} fF from {measured / 1e9:.6g} GHz")
-        return self.fixed
+    def fixed(self, code=0, csens=SENSOR_NOMINAL):
+        """Capacitance of every part that does not switch with the code, by name, at the code's own operating point."""
+        omega = 2 * math.pi * self.frequency(code, csens)
+        blocks = self.blocks(omega)
+        level = self.level(omega, code, csens)
+        core, pair = blocks.core.at(level), blocks.core.pair_at(level)
+        parts = {"pair": pair.capacitance, "core_rest": core.capacitance - pair.capacitance}
+        parts.update((name, shunt.capacitance) for name, shunt in blocks.loads.items())
+        parts["sense_rest"] = (blocks.test_mode if self.test else blocks.sense_rest).capacitance
+        return parts
 
     def unit_step(self, omega=2 * math.pi * BENCH_FREQUENCY, drawn=True):
-        on = self.drawn_on if drawn else self.unit_on
-        return (on.admittance(omega) - self.unit_off.admittance(omega)).imag / omega
+        blocks = self.blocks(omega)
+        on = blocks.drawn_on if drawn else blocks.unit_on
+        return (on.admittance(omega) - blocks.unit_off.admittance(omega)).imag / omega
 
     def quality(self, code, csens=SENSOR_NOMINAL):
-        """Loaded Q of the passive tank at its own frequency, with its differential parallel resistance."""
+        """Loaded Q of the tank without the pair at its own frequency, with its differential parallel resistance."""
         omega = 2 * math.pi * self.frequency(code, csens)
-        total = self.capacitive(omega, code, csens) + inductor_admittance(omega)
-        conductance = total.real
-        return self.capacitive(omega, code, csens).imag / conductance, 1.0 / conductance, omega
+        core = self.blocks(omega).core
+        level = self.level(omega, code, csens)
+        passive = (self.outside(omega, code, csens) + core.at(level).admittance(omega)
+                   - core.pair_at(level).admittance(omega))
+        conductance = passive.real
+        return (passive - inductor_admittance(omega)).imag / conductance, 1.0 / conductance, omega
+
+
+def trapezoidal_frequency(read, steps):
+    """The frequency that a run read as `read` over the given time steps would have at a vanishing step."""
+    try:
+        return extractor.trapezoidal_frequency(read, steps)
+    except extractor.WaveformError as error:
+        raise ModelError(str(error)) from None
 
 
 def leeson(quality, resistance, amplitude, frequency, noise_current, offset=OFFSET):
@@ -226,17 +361,27 @@ def unit_result(folder, frequency):
     return unit_on, unit_off
 
 
-def core_result(folder, frequency, unit_off):
-    """An on unit of the drawn core, from its admittance at codes 0 and 15 and the off unit's."""
-    admittance = {}
-    for code in (0, 15):
-        columns = read(Path(folder) / f"core_c{code}.txt", ("v(tankp)", "v(tankn)", "i(vtankp)", "i(vtankn)"))
-        admittance[code] = differential_admittance(columns, "v(tankp)", "v(tankn)", "i(vtankp)", "i(vtankn)", frequency)
+def core_result(folder, frequency, unit_off, levels=CORE_LEVELS):
+    """An on unit of the drawn core, and the core's fixed part and the pair's at both levels.
+
+    The on unit comes from the core's admittance at codes 0 and 15 and the off unit's, and the fixed
+    part is the code-0 admittance less 15 off units.
+    """
     omega = 2 * math.pi * frequency
-    step = (admittance[15] - admittance[0]) / UNITS
+    needed = ("v(tankp)", "v(tankn)", "i(vtankp)", "i(vtankn)", "i(vpairp)", "i(vpairn)")
+    core, pair = {}, {}
+    for name in ("c0_low", "c0_high", "c15_low"):
+        columns = read(Path(folder) / f"core_{name}.txt", needed)
+        core[name] = differential_admittance(columns, "v(tankp)", "v(tankn)", "i(vtankp)", "i(vtankn)", frequency)
+        pair[name] = differential_admittance(columns, "v(tankp)", "v(tankn)", "i(vpairp)", "i(vpairn)", frequency)
+    step = (core["c15_low"] - core["c0_low"]) / UNITS
     if step.imag <= 0:
         raise ModelError(f"the drawn core's step {step.imag / omega * 1e15:.4g} fF a unit is not positive")
-    return Branch(*series_from_admittance(unit_off.admittance(omega) + step, omega))
+    drawn_on = Branch(*series_from_admittance(unit_off.admittance(omega) + step, omega))
+    fixed = tuple(shunt_from_admittance(core[name] - UNITS * unit_off.admittance(omega), omega)
+                  for name in ("c0_low", "c0_high"))
+    alone = tuple(shunt_from_admittance(pair[name], omega) for name in ("c0_low", "c0_high"))
+    return drawn_on, Core(tuple(levels), fixed, alone)
 
 
 def mismatch_result(folder, frequency, units=MISMATCH_UNITS):
@@ -274,12 +419,97 @@ def sense_result(folder, frequency, csens):
         raise ModelError(f"the sensor path's resistance {path:.4g} ohm is below the electrode's own")
     whole = {name: differential_admittance(columns, "v(tankp)", "v(tankn)", "i(vtankp)", "i(vtankn)", frequency)
              for name, columns in (("normal", normal), ("test", test))}
-    return path, coupling, whole["normal"] - branch, whole["test"]
+    return path, coupling, shunt_from_admittance(whole["normal"] - branch, omega), shunt_from_admittance(whole["test"], omega)
 
 
-def as_capacitance(admittance, omega):
-    """An admittance as capacitance (real part) and conductance (imaginary part), for Tank.sense_rest."""
-    return complex(admittance.imag / omega, admittance.real)
+def probe_admittance(columns, probe, frequency):
+    """Admittance that a block presents across the tank, from the probes in its two tank pins."""
+    time = columns["time"]
+    voltage = fundamental(time, columns["v(tankp)"] - columns["v(tankn)"], frequency)
+    if abs(voltage) < 1e-3:
+        raise ModelError("no drive across the tank nodes")
+    # a probe's current flows from the tank node into the block
+    current = fundamental(time, columns[f"i(vprobe_{probe}_p)"] - columns[f"i(vprobe_{probe}_n)"], frequency) / 2
+    return current / voltage
+
+
+# The blocks of the top level that load the tank and CT, once the core and the sense block are taken out.
+# Every element that is not a block instance (wire load estimates) counts as wiring.
+TANK_LOADS = ("amplitude", "div", "wiring")
+CENTRE_LOADS = ("amplitude", "head", "wiring")
+BENCHED_ELSEWHERE = ("tultank_core", "tultank_sense")
+
+
+def loads_text(cells):
+    """The top level without the core and the sense block, with a probe in each block's tank and CT pins."""
+    found = subcircuits(cells).get("tultank")
+    if found is None:
+        raise ModelError("the cells define no top level tultank")
+    lines = found.splitlines()
+    ports = lines[0].split()[2:]
+    for needed in ("tankp", "tankn", "ct", "vdd", "vss"):
+        if needed not in ports:
+            raise ModelError(f"the top level has no port {needed}")
+    body, removed, pins = [], [], set()
+    for line in lines[1:-1]:
+        element = line.split(";")[0].split("$")[0].strip()
+        if not element or element.startswith("*"):
+            continue
+        if element.startswith("+") or element.startswith("."):
+            raise ModelError(f"the loads bench cannot take this top-level line apart: {element[:60]}")
+        words = element.split()
+        name = words[0].lower()
+        if name.startswith("x") and words[-1].lower() in BENCHED_ELSEWHERE:
+            removed.append(words[-1].lower())
+            continue
+        group = name[1:] if name.startswith("x") else "wiring"
+        for index, word in enumerate(words[1:], start=1):
+            node = word.lower()
+            if node in ("tankp", "tankn", "ct"):
+                allowed = CENTRE_LOADS if node == "ct" else TANK_LOADS
+                if group not in allowed:
+                    raise ModelError(f"{words[0]} loads {node}, and the loads bench has no probe for it")
+                words[index] = f"{node}_{group}"
+                pins.add(f"{node}_{group}")
+        body.append(" ".join(words))
+    if sorted(removed) != sorted(BENCHED_ELSEWHERE):
+        raise ModelError(f"the top level holds {', '.join(removed) or 'none'} of {', '.join(BENCHED_ELSEWHERE)} once each")
+    probes = [(f"{node}_{group}", node, f"vprobe_{group}_{'ct' if node == 'ct' else node[-1]}")
+              for group in TANK_LOADS for node in ("tankp", "tankn")]
+    probes += [(f"ct_{group}", "ct", f"vprobe_{group}_ct") for group in CENTRE_LOADS]
+    outer = {"vss": "0", "tankp": "0", "tankn": "0", "ct": "0"}
+    connections = [outer.get(port, port if port in ("vdd", "iref", "en", "divout") else "0") for port in ports]
+    text = [f".include {os.environ['PDK_ROOT']}/{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", "",
+            f".subckt tultank_loads {' '.join(ports)} {' '.join(pin for pin, _, _ in probes)}"]
+    text += body + [".ends tultank_loads", "",
+                    f"xloads {' '.join(connections)} {' '.join(pin for pin, _, _ in probes)} tultank_loads"]
+    text += [f"{source} {node} {pin} 0" for pin, node, source in probes]
+    return "\n".join(text) + "\n"
+
+
+def loads_result(folder, frequency):
+    """Each block's shunt across the tank at frequency, and at CT at twice it."""
+    needed = ["v(tankp)", "v(tankn)", "v(ct)"] + [f"i(vprobe_{group}_{pin})" for group in TANK_LOADS for pin in "pn"]
+    needed += [f"i(vprobe_{group}_ct)" for group in CENTRE_LOADS]
+    columns = read(Path(folder) / "loads.txt", needed)
+    omega = 2 * math.pi * frequency
+    tank = {group: shunt_from_admittance(probe_admittance(columns, group, frequency), omega) for group in TANK_LOADS}
+    time = columns["time"]
+    ripple = fundamental(time, columns["v(ct)"], 2 * frequency, cycles=16)
+    if abs(ripple) < 1e-3:
+        raise ModelError("no ripple on CT")
+    centre = {group: shunt_from_admittance(fundamental(time, columns[f"i(vprobe_{group}_ct)"], 2 * frequency, cycles=16)
+                                           / ripple, 2 * omega) for group in CENTRE_LOADS}
+    return tank, centre
+
+
+def blocks_result(frequency, core, loads, unit, sense):
+    """Every block across the tank at one bench frequency, from the folders of its benches."""
+    unit_on, unit_off = unit_result(unit, frequency)
+    drawn_on, fixed = core_result(core, frequency, unit_off)
+    path, coupling, rest, test = sense_result(sense, frequency, SENSOR_NOMINAL)
+    across, centre = loads_result(loads, frequency)
+    return Blocks(frequency, unit_on, unit_off, drawn_on, path, coupling, rest, test, fixed, across, centre)
 
 
 # NOISE
@@ -402,6 +632,76 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    re.M)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_value(text):
+    """A SPICE number such as 8p, 26n or 1.5e-9."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ModelError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+@dataclass
+class Transient:
+    """The one tran statement of a deck."""
+    step: float  # the largest time step
+    stop: float
+    start: float  # where saving begins
+
+    @classmethod
+    def of(cls, deck):
+        path = DECKS / f"{deck}.sp"
+        found = re.findall(r"(?im)^\s*tran\s+(.*)$", path.read_text())
+        if len(found) != 1:
+            raise ModelError(f"{path.name} has {len(found)} tran statements, and the model reads exactly one")
+        values = [spice_value(word) for word in found[0].split()[:4]]
+        if len(values) < 2:
+            raise ModelError(f"{path.name}: tran {found[0].strip()} gives no stop time")
+        step, stop = values[0], values[1]
+        start = values[2] if len(values) > 2 else 0.0
+        # without a maximum step ngspice takes the smaller of tstep and a 50th of the span
+        largest = values[3] if len(values) > 3 else min(step, (stop - start) / 50)
+        return cls(largest, stop, start)
+
+    def describe(self):
+        return f"one {self.stop * 1e9:.3g} ns run, trapezoidal at {self.step * 1e12:.3g} ps"
+
+
+@dataclass
+class Measured:
+    """The settled figures of one whole-circuit run, read over its last 20 tank periods."""
+    frequency: float  # as the run reads it
+    corrected: float  # at a vanishing time step
+    step: float  # the run's median time step over that window
+    stop: float
+    amplitude: float
+    integrator: float  # the loop's integrator, mean over the last 10 ns
+    common_mode: float  # the tank's mean common mode
+
+    @classmethod
+    def read(cls, folder, cycles=20):
+        try:
+            run = extractor.Run(folder, "whole", (extractor.TANKP, extractor.TANKN, INTEGRATOR))
+            frequency, amplitude = run.raw_frequency(cycles), run.amplitude(cycles)
+        except extractor.WaveformError as error:
+            raise ModelError(f"{folder}: {error}") from None
+        window = run.time >= run.time[-1] - cycles / frequency
+        steps = np.diff(run.time[window])
+        late = run.time >= run.time[-1] - 10e-9
+        common = (run.columns[extractor.TANKP][window] + run.columns[extractor.TANKN][window]) / 2
+        return cls(frequency, trapezoidal_frequency(frequency, steps), float(np.median(steps)), float(run.time[-1]),
+                   amplitude, float(np.mean(run.columns[INTEGRATOR][late])), float(np.mean(common)))
+
+    def check(self, deck):
+        """The run must have reached the deck's stop time within the deck's largest step."""
+        if abs(self.stop - deck.stop) > deck.step or self.step > deck.step * (1 + 1e-6):
+            raise ModelError(f"a whole-circuit run stopped at {self.stop * 1e9:.4g} ns with a {self.step * 1e12:.3g} ps "
+                             f"step, and its deck asks for {deck.describe()}")
+        return self
+
+
 class Runner:
     """Cell benches and whole-circuit runs of one corner, each in its own folder."""
 
@@ -415,7 +715,7 @@ class Runner:
         self.amplitude = SET_POINT * vdd
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def run(self, deck, name, parameters, header=None, whole=False):
+    def run(self, deck, name, parameters, header=None, whole=False, files=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("*.txt"):
@@ -425,6 +725,8 @@ class Runner:
         if whole:
             (folder / "parts.inc").write_text(self.parts)
         (folder / "run.inc").write_text("".join(f".param {key}={value}\n" for key, value in parameters.items()))
+        for file, text in (files or {}).items():
+            (folder / file).write_text(text)
         (folder / ".spiceinit").write_text(spiceinit())
         (folder / f"{deck}.sp").write_text((DECKS / f"{deck}.sp").read_text())
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT)
@@ -439,42 +741,47 @@ class Runner:
 
     # CELL BENCHES
     def cell_benches(self):
-        drive = {"freq": BENCH_FREQUENCY, "amp": self.amplitude}
+        """The tank from its blocks' benches at both bench frequencies, and the mismatch sample's unit steps."""
+        levels = {"low": CORE_LEVELS[0], "high": CORE_LEVELS[1]}
+        loads = loads_text(self.cells)
+        jobs = {}
         with ThreadPoolExecutor(WORKERS) as pool:
-            core = pool.submit(self.run, "core", "core", drive)
-            unit = pool.submit(self.run, "unit", "unit", drive)
-            sense = pool.submit(self.run, "sense", "sense", dict(drive, csens=SENSOR_NOMINAL))
-            mismatch = pool.submit(self.run, "mismatch", "mismatch", drive, mismatch_header(self.header))
-            folders = core.result(), unit.result(), sense.result(), mismatch.result()
-        unit_on, unit_off = unit_result(folders[1], BENCH_FREQUENCY)
-        drawn_on = core_result(folders[0], BENCH_FREQUENCY, unit_off)
-        path, coupling, rest, test = sense_result(folders[2], BENCH_FREQUENCY, SENSOR_NOMINAL)
-        omega = 2 * math.pi * BENCH_FREQUENCY
-        tank = Tank(unit_on, unit_off, drawn_on, path, coupling, as_capacitance(rest, omega), as_capacitance(test, omega))
-        steps = mismatch_result(folders[3], BENCH_FREQUENCY)
-        return tank, steps
+            for frequency in BENCH_FREQUENCIES:
+                drive = {"freq": frequency, "amp": self.amplitude}
+                tag = f"{frequency / 1e9:.2f}ghz"
+                jobs[frequency] = (
+                    pool.submit(self.run, "core", f"core_{tag}", dict(drive, **levels)),
+                    pool.submit(self.run, "loads", f"loads_{tag}", dict(drive, cm=sum(CORE_LEVELS) / 2),
+                                files={"loads.inc": loads}),
+                    pool.submit(self.run, "unit", f"unit_{tag}", drive),
+                    pool.submit(self.run, "sense", f"sense_{tag}", dict(drive, csens=SENSOR_NOMINAL)))
+            mismatch = pool.submit(self.run, "mismatch", "mismatch", {"freq": BENCH_FREQUENCY, "amp": self.amplitude},
+                                   mismatch_header(self.header))
+            folders = {frequency: [job.result() for job in found] for frequency, found in jobs.items()}
+            steps = mismatch_result(mismatch.result(), BENCH_FREQUENCY)
+        return Tank(tuple(blocks_result(frequency, *folders[frequency]) for frequency in BENCH_FREQUENCIES)), steps
 
     # WHOLE CIRCUIT
     def whole(self, runs):
-        """Frequency, amplitude and mean integrator level of each (code, csens) from its own 45 ns run."""
+        """Each (code, csens) from its own run of the whole circuit."""
+        deck = Transient.of("whole")
+
         def one(case):
             code, csens = case
-            folder = self.run("whole", f"whole_c{code}_{csens * 1e15:.0f}f", {"code": code, "csens": csens}, whole=True)
-            run = extractor.Run(folder, "whole", (extractor.TANKP, extractor.TANKN, INTEGRATOR))
-            window = run.time >= run.time[-1] - 10e-9
-            return run.frequency(), run.amplitude(), float(np.mean(run.columns[INTEGRATOR][window]))
-        try:
-            with ThreadPoolExecutor(WORKERS) as pool:
-                return list(pool.map(one, runs))
-        except extractor.WaveformError as error:
-            raise ModelError(str(error)) from None
+            folder = self.run("whole", f"whole_c{code}_{csens * 1e15:.0f}f",
+                              {"code": code, "csens": csens, "kick": WHOLE_KICK}, whole=True)
+            return Measured.read(folder).check(deck)
+        if "method=trap" not in self.parts.rsplit(".options", 1)[-1]:
+            raise ModelError("the whole-circuit runs no longer take the trapezoidal rule that their step correction assumes")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(one, runs))
 
     def noise(self, tank, measured, code=7, csens=SENSOR_NOMINAL):
         """Leeson estimate at OFFSET from a whole run's amplitude and integrator level, with what it rests on."""
         frequency = tank.frequency(code, csens)
-        _, amplitude, integrator = measured
-        folder = self.run("noise", "noise", {"code": code, "csens": csens, "freq": frequency, "integ": integrator},
-                          whole=True)
+        amplitude = measured.amplitude
+        folder = self.run("noise", "noise",
+                          {"code": code, "csens": csens, "freq": frequency, "integ": measured.integrator}, whole=True)
         operating = operating_point(folder / "noise_op.txt")
         kelvin = self.temperature + 273.15
         checks = {"rhigh": resistor_check(folder / "noise_rhigh.txt", operating, "v(rhighcheck)", 1e-6, self.temperature),
@@ -567,9 +874,10 @@ def capacitance(text):
 def spread(tank, steps, code, csens):
     """Standard deviation of the frequency from unit mismatch, with on units drawn independently."""
     frequency = tank.frequency(code, csens)
+    omega = 2 * math.pi * frequency
     on = bits(code)
     sigma = float(np.std(steps, ddof=1)) * math.sqrt(on)
-    total = tank.capacitive(2 * math.pi * frequency, code, csens).imag / (2 * math.pi * frequency)
+    total = (tank.total(omega, code, csens) - inductor_admittance(omega)).imag / omega
     return frequency * sigma / (2 * total)
 
 
@@ -581,27 +889,59 @@ def signoff_bench():
                     float(os.environ["SIGNOFF_TEMP"]))
     tank, steps = runner.cell_benches()
     measured = runner.whole([(code, SENSOR_NOMINAL) for code in range(CODES)])
-    tank.calibrate(0, SENSOR_NOMINAL, measured[0][0])
-    errors = []
-    for code, (frequency, *_) in enumerate(measured):
+
+    # AGREEMENT
+    errors, uncorrected = [], []
+    for code, run in enumerate(measured):
         model = tank.frequency(code, SENSOR_NOMINAL)
-        errors.append(abs(model - frequency) / frequency)
-        show(f"f_c{code}_ghz", frequency / 1e9)
+        errors.append((model - run.corrected) / run.corrected)
+        uncorrected.append((model - run.frequency) / run.frequency)
+        show(f"f_c{code}_ghz", run.frequency / 1e9)
+        show(f"f_corrected_c{code}_ghz", run.corrected / 1e9)
         show(f"model_c{code}_ghz", model / 1e9)
-    show("unit_on_ff", tank.unit_on.capacitance * 1e15)
-    show("unit_off_ff", tank.unit_off.capacitance * 1e15)
+        show(f"err_c{code}_pct", 100 * errors[-1])
+    deck = Transient.of("whole")
+    show("whole_step_ps", deck.step * 1e12)
+    show("whole_stop_ns", deck.stop * 1e9)
+    show("step_correction_c0_pct", 100 * (measured[0].corrected / measured[0].frequency - 1))
+    show("step_correction_c15_pct", 100 * (measured[-1].corrected / measured[-1].frequency - 1))
+
+    # OPERATING POINT
+    show("bench_amplitude_mv", runner.amplitude * 1e3)
+    for code in (0, 15):
+        omega = 2 * math.pi * tank.frequency(code)
+        show(f"level_c{code}_v", tank.level(omega, code))
+        show(f"common_mode_c{code}_v", measured[code].common_mode)
+        show(f"amplitude_c{code}_mv", measured[code].amplitude * 1e3)
+
+    # PARAMETERS
+    middle = tank.blocks(2 * math.pi * BENCH_FREQUENCY)
+    show("unit_on_ff", middle.unit_on.capacitance * 1e15)
+    show("unit_off_ff", middle.unit_off.capacitance * 1e15)
     show("unit_step_ff", tank.unit_step() * 1e15)
     show("unit_step_schematic_ff", tank.unit_step(drawn=False) * 1e15)
     show("unit_sigma_ff", float(np.std(steps, ddof=1)) * 1e15)
-    show("sense_r_ohm", tank.sense_resistance)
-    show("sense_coupling_pf", tank.coupling * 1e12)
-    show("fixed_ff", tank.fixed * 1e15)
+    show("sense_r_ohm", middle.sense_resistance)
+    show("sense_coupling_pf", middle.coupling * 1e12)
+    for code in (0, 15):
+        parts = tank.fixed(code)
+        for name, value in parts.items():
+            show(f"fixed_{name}_c{code}_ff", value * 1e15)
+        show(f"fixed_c{code}_ff", sum(parts.values()) * 1e15)
+    for name, shunt in middle.centre.items():
+        show(f"ct_{name}_ff", shunt.capacitance * 1e15)
     show("model_shift_mhz", (tank.frequency(7, 100e-15) - tank.frequency(7, 200e-15)) / 1e6)
-    show("err_code", int(np.argmax(errors)))
-    show("err_pct", 100 * max(errors))
+
+    worst = int(np.argmax(np.abs(errors)))
+    show("err_code", worst)
+    show("err_signed_pct", 100 * errors[worst])
+    show("err_uncorrected_pct", 100 * max(np.abs(uncorrected)))
+    show("err_pct", 100 * abs(errors[worst]))
     noise = runner.noise(tank, measured[7])
     for name, value in noise.items():
         show(name, value)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 def point(args):
@@ -616,33 +956,31 @@ def point(args):
     folder = ROOT / "build" / "model" / f"{corner.name}_c{code}_{csens * 1e15:.0f}f"
     runner = Runner(folder, header(corner), netlist, corner.vdd, corner.temp)
     tank, steps = runner.cell_benches()
-    cases = list(dict.fromkeys([(0, SENSOR_NOMINAL), (code, csens), (7, SENSOR_NOMINAL)]))
+    cases = list(dict.fromkeys([(code, csens), (7, SENSOR_NOMINAL)]))
     measured = dict(zip(cases, runner.whole(cases)))
-    tank.calibrate(0, SENSOR_NOMINAL, measured[0, SENSOR_NOMINAL][0])
     model = tank.frequency(code, csens)
-    transistors = measured[code, csens][0]
+    run = measured[code, csens]
     sigma = spread(tank, steps, code, csens)
     noise = runner.noise(tank, measured[7, SENSOR_NOMINAL])
+    fixed = sum(tank.fixed(code, csens).values())
     print(f"corner {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp:g} C), code {code}, sensor {csens * 1e15:g} fF")
     print(f"netlist: {which}")
-    print(f"model frequency = {model / 1e9:.5f} GHz")
-    print(f"transistors     = {transistors / 1e9:.5f} GHz (one 45 ns run at a 4 ps step, this code and sensor)")
-    print(f"model error     = {100 * (model - transistors) / transistors:+.3f}% against that run; the model's fixed "
-          f"capacitance comes from code 0 at 100 fF at this corner"
-          + (", so this point agrees by construction" if (code, csens) == (0, SENSOR_NOMINAL) else ""))
+    print(f"model frequency = {model / 1e9:.5f} GHz (from the block benches at this corner, {fixed * 1e15:.1f} fF fixed)")
+    print(f"transistors     = {run.corrected / 1e9:.5f} GHz ({Transient.of('whole').describe()}, this code and sensor, read as "
+          f"{run.frequency / 1e9:.5f} GHz and corrected by +{100 * (run.corrected / run.frequency - 1):.3f}% for the step)")
+    print(f"model error     = {100 * (model - run.corrected) / run.corrected:+.3f}% against that run "
+          f"({100 * (model - run.frequency) / run.frequency:+.3f}% against its uncorrected reading)")
     print(f"unit mismatch   = {sigma / 1e6:.3f} MHz one sigma ({100 * sigma / model:.3f}%), from {MISMATCH_UNITS} units "
           f"of seed {MISMATCH_SEED} ({np.std(steps, ddof=1) * 1e15:.3f} fF a unit step) with the on units independent")
     print(f"phase noise     = {noise['pn_1m_dbc']:.1f} dBc/Hz at 1 MHz, code 7 (estimate: Leeson with the active devices' "
-          f"noise from .noise at their DC operating point, tank Q {noise['q_tank']:.1f}, amplitude {noise['amplitude_mv']:.0f} mV)")
+          f"noise from .noise at their DC operating point, tank Q {noise['q_tank']:.1f}, amplitude "
+          f"{noise['amplitude_mv']:.0f} mV from the code-7 run)")
 
 
-def calibrated(corner, netlist, name):
-    """Cell benches and the code-0 run at a corner: the calibrated tank and the mismatch sample."""
+def from_blocks(corner, netlist, name):
+    """The tank and the mismatch sample of a corner, from its cell benches alone."""
     runner = Runner(ROOT / "build" / "model" / name, header(corner), netlist, corner.vdd, corner.temp)
-    tank, steps = runner.cell_benches()
-    measured = runner.whole([(0, SENSOR_NOMINAL)])
-    tank.calibrate(0, SENSOR_NOMINAL, measured[0][0])
-    return tank, steps
+    return runner.cell_benches()
 
 
 def test_table(args):
@@ -651,7 +989,7 @@ def test_table(args):
     netlist, which = local_netlist()
     result = {"generated_by": "python -m tultank.model --test-table", "tank_hz": {}, "unit_step_ff": {}}
     for name in ("tt", "slow", "fast"):
-        tank, _ = calibrated(table[name], netlist, f"test_table_{name}")
+        tank, _ = from_blocks(table[name], netlist, f"test_table_{name}")
         tank.test = True
         result["tank_hz"][name] = [round(tank.frequency(scode), 1) for scode in range(CODES)]
         result["unit_step_ff"][name] = round(tank.unit_step() * 1e15, 4)
@@ -674,7 +1012,7 @@ def records(args):
     """Step DNL over the sensor range, frequency against code and sensor, and shift per 100 fF, every corner."""
     table = corners(args.limits)
     netlist, which = local_netlist()
-    tanks = {name: calibrated(table[name], netlist, f"records_{name}") for name in ("tt", "slow", "fast")}
+    tanks = {name: from_blocks(table[name], netlist, f"records_{name}") for name in ("tt", "slow", "fast")}
     sensors = [f"{sensor * 1e15:.0f} fF" for sensor in RECORD_SENSORS]
     print(f"Made by ``python -m tultank.model --records`` on the {which}.\n")
 
