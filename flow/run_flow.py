@@ -42,9 +42,7 @@ def main():
     work = ROOT / "build" / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    # One thread: on four the detailed router spent 640 CPU-s against 450 s on one, and CI's
-    # budget is CPU time while the benches keep the other cores busy.
-    env = dict(os.environ, TULTANK_ROOT=str(ROOT), NUM_CORES="1")
+    env = dict(os.environ, TULTANK_ROOT=str(ROOT), NUM_CORES=str(min(4, os.cpu_count() or 1)))
     run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={HERE / 'config.mk'}", "finish"],
         work / "flow.log", cwd=work, env=env)
     results = work / "results" / PLATFORM / DESIGN / "base"
