@@ -8,13 +8,16 @@ area is tightest. They are in `benches/crossings.toml`, run by `make -j4 crossin
 outside CI, each with the crossing bench: codes 0 and 15 at 0 fF and 200 fF, code 7 at
 100 fF and 200 fF, and TEST mode at SCODE 0 and 15 with 200 fF, each from EN low to a
 70 ns end, on the extracted core with the amplitude loop. The varactor figure covers
-start-up as well as the settled window.
+start-up as well as the settled window. At ss, 1.32 V, -20 C with 55 uA the extracted
+core's rhigh string nodes leave the operating point singular, while the schematic
+converges, so that crossing takes a nodeset from the schematic's operating point there
+(EN low, code 0, 0 fF), a hint that the solution is free to leave.
 
 Results
 -------
 
-Each row is one `signoff sim benches/crossings.toml crossing --corner NAME` of the
-circuit as committed with this note (extracted core). The limits are those of the
+Each row is one `signoff sim benches/crossings.toml crossing --corner NAME` of commit
+bc330e8 (extracted core, the other blocks as schematics). The limits are those of the
 specification's rows and of the project's varactor row (1.6 V).
 
 .. list-table::
@@ -27,74 +30,112 @@ specification's rows and of the project's varactor row (1.6 V).
      - Code 15, 200 fF (GHz)
      - Shift (MHz)
      - t90 (ns)
+     - Divider ratio
    * - ss, 1.08 V, 85 C, 45 uA, worst passives
-     - 453 to 474
-     - 1.294
+     - 460 to 477
+     - 1.271
      - 2.907
      - 2.130
-     - 50.3
-     - 27.7
+     - 50.4
+     - 31.4
+     - 7.9999 to 7.9999
+   * - ss, 1.32 V, -20 C, 55 uA, worst passives
+     - 587 to 602
+     - 1.566
+     - 2.926
+     - 2.131
+     - 51.0
+     - 18.1
+     - 7.9999 to 8.0000
    * - ff, 1.08 V, 85 C, 45 uA, best passives
-     - 458 to 479
-     - 1.291
-     - 3.017
+     - 457 to 478
+     - 1.270
+     - 3.018
      - 2.287
      - 59.0
-     - 14.7
+     - 16.8
+     - 8.0000 to 8.0000
    * - ff, 1.32 V, -20 C, 55 uA, best passives
-     - 593 to 609
+     - 592 to 607
      - 1.564
-     - 3.036
-     - 2.288
+     - 3.038
+     - 2.289
      - 59.4
-     - 8.4
+     - 8.7
+     - 7.9999 to 8.0000
    * - tt, 1.32 V, 27 C, 55 uA
-     - 584 to 603
-     - 1.568
-     - 2.977
+     - 584 to 602
+     - 1.569
+     - 2.978
      - 2.205
-     - 54.9
-     - 12.0
+     - 55.0
+     - 12.5
+     - 8.0000 to 8.0000
    * - ss, 1.32 V, 27 C, 55 uA
-     - 587 to 604
+     - 587 to 603
      - 1.555
-     - 2.971
+     - 2.972
      - 2.207
-     - 54.8
-     - 12.2
+     - 54.9
+     - 12.8
+     - 8.0000 to 8.0000
    * - ff, 1.32 V, 27 C, 55 uA
      - 583 to 603
      - 1.579
-     - 2.982
-     - 2.202
+     - 2.983
+     - 2.203
      - 55.0
-     - 11.6
+     - 12.0
+     - 8.0000 to 8.0000
    * - ss, 1.08 V, -20 C, 45 uA, best passives
-     - 477 to 489
-     - 1.253
-     - 3.011
+     - 476 to 489
+     - 1.242
+     - 3.012
      - 2.293
-     - 58.4
-     - 14.0
+     - 58.5
+     - 15.5
+     - 8.0000 to 8.0000
    * - ff, 1.32 V, 85 C, 55 uA, worst passives
-     - 570 to 594
+     - 572 to 598
      - 1.592
-     - 2.934
-     - 2.125
+     - 2.935
+     - 2.126
      - 51.2
-     - 15.8
+     - 16.8
+     - 7.9999 to 8.0000
 
-Every crossing that ran holds the 400 mV floor, the 1.6 V varactor limit, the 45 MHz
-shift and the 50 ns start-up, and the divider ratio stays within 7.9999 and 8.0000.
-The varactor limit is closest at 1.32 V with worst-case passives (1.592 V, ff, 85 C),
-where the larger MIM share and the loop's set point, which scales with VDD, add up.
-DIVOUT is highest at ff, 1.32 V, -20 C, code 0, 0 fF: 379.5 MHz.
+Every crossing holds the 400 mV floor, the 1.6 V varactor limit, the 45 MHz shift and the
+50 ns start-up, and the divider ratio stays within 7.9999 and 8.0000. The varactor limit
+is closest at 1.32 V with worst-case passives (1.592 V, ff, 85 C), where the larger MIM
+share and the loop's set point, which scales with VDD, add up. DIVOUT is highest at ff,
+1.32 V, -20 C, code 0, 0 fF: 379.7 MHz. The frequencies are corrected for the trapezoidal
+step (time-step study).
 
-Not measured
-------------
+Mode changes at the hot crossings
+---------------------------------
 
-At ss, 1.32 V, -20 C with 55 uA, ngspice found no operating point for codes 0 and 7
-(singular matrix at nodes of the drawn core's rhigh strings, where the r3_cmc model warns
-that its voltage passes vmax), and neither gmin stepping, source stepping, the transient
-start nor a 1e12 ohm shunt on every node helped. Codes 15 and TEST mode ran at that
-crossing. It stays open in `signoff/pending`.
+The TEST exit and EN benches also ran where the off switches leak most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing and bench
+     - Lowest amplitude after the edge (mV)
+     - DIVOUT periods (tank periods)
+     - Reference channel, lowest (V)
+     - Varactor peak (V)
+   * - ff, 1.08 V, 85 C, 45 uA, best passives, testexit
+     - 457
+     - 7.68 to 8.14
+     - -0.142
+     - 1.256
+   * - ff, 1.32 V, 85 C, 55 uA, worst passives, testexit
+     - 570
+     - 7.82 to 8.27
+     - -0.119
+     - 1.551
+
+`signoff sim benches/crossings.toml testexit --corner NAME` made both. At ff, 1.32 V,
+85 C with worst-case passives the enable bench (5 ns of EN low, code 0, 0 fF) gave a
+restart peak of 1.092 times the settled amplitude and 1.592 V on a varactor pair
+(`signoff sim benches/crossings.toml enable --corner ff_passives_worst`).

@@ -245,11 +245,13 @@ Model and phase noise
 ---------------------
 
 The frequency model (`tultank.model`, doc/model.rst) solves the tank's susceptance from
-cell benches of the unit, the sensor path and the extracted core at each corner, with its
-fixed capacitance from one whole-circuit run at code 0. Its worst error against the
-transistors over codes 0 to 15 is 0.053% at tt, 0.049% at slow and 0.041% at fast
-(model.err_pct, limit 1%, from the model bench of a clean-clone `.ci/run` of commit f15d4f2). `python -m tultank.model --code 7 --csens 100f --corner fast` prints
-the model's frequency at one point with its error there.
+block benches at each corner: the unit cell, the sensor path, the extracted core with the
+pair at the loop's amplitude and common mode, and the top level's other loads at the tank
+and CT. No parameter is fitted to a whole-circuit run. Its worst error against the
+transistors over codes 0 to 15 is MODEL_ERR (model.err_pct, limit 1%, reading low at code 0),
+with the transistor frequencies corrected for the time step. `python -m tultank.model
+--code 7 --csens 100f --corner fast` prints the model's frequency at one point with its
+error there.
 
 The phase noise at 1 MHz offset, code 7, is an estimate: -118.9 dBc/Hz at tt, -119.0 at
 slow and -118.5 at fast (model.pn_1m_dbc, stretch row at -105 dBc/Hz). It is a Leeson
@@ -272,12 +274,53 @@ TEST mode
 ---------
 
 TEST swaps the electrode for the on-chip 300 fF reference and hands the bank to SCODE.
-The reference path's bias settles after TEST rises, and in that time the amplitude dips
-to about 160 mV (157 mV at slow) before the loop restores it. Leaving TEST or jumping
-from code 0 to 15 raises the amplitude to at most 739 mV (fast), with every varactor
-terminal pair at 1.542 V or less. The sequencer waits 128 tester clocks (2.56 us at its
-fastest clock of 50 MHz) after TEST rises and after every code change, which covers the
-dip and the bank's bias settling.
+The sensor switch's channel is held at VDD/10 in both modes, so the electrode moves the
+TEST-mode frequency by under 3 MHz over 0 to 200 fF. The sequencer waits 128 tester clocks
+(2.56 us at its fastest clock of 50 MHz) after TEST rises and after every code change.
+
+Mode changes
+------------
+
+Every mode change below was run from the state that the macro really leaves, an operating
+point in the old mode held until its biases settled, and judged once a settled check
+passed. The figures come from the extracted core with the other blocks as schematics.
+
+- Power-up. EN must stay low until 30 ns after VDD has reached its rated range. The
+  powerup bench ramps VDD, the IREF source and the logic inputs from 0 V in 5 ns and raises
+  EN 30 ns later; the tank then reaches 90% of its amplitude in {pu_slow} ns at slow and
+  {pu_fast} ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
+  the bias shorts the head's gate filter until the head carries its current, and the set
+  point's holds are split between VDD and VSS, so both follow the ramp. EN tied to VDD is
+  not a supported power-up. DIVOUT's frequency is final once the bank's bias has settled,
+  as after a code change (below).
+- EN low while running. EN low clears the loop's release latch and timer at once, so a
+  restart is held like a first start. After 5 ns of EN low the envelope peaks at
+  {en_max} times its settled value at worst (enable.peak_ratio, against 1.2), with every
+  varactor pair at {en_var} V or less. After 20 and 300 ns of EN low at fast, code 0 with
+  no sensor, the peaks are 1.200 and 1.224 times, the latter being the first start-up's
+  own overshoot there (733.9 against 599.5 mV), and the tank reaches 90% within 4.3 ns
+  (copies of the enable deck).
+- TEST rising. The reference path's bias settles after TEST rises, and in that time the
+  amplitude dips to {rise_min} mV at worst (loop.amp_min_edges_mv) before the loop restores
+  it. The sequencer waits 2.56 us after TEST rises.
+- TEST falling. The sensor switch's channel is held at VDD/10 in both modes, and the
+  reference switch opens over a few tank cycles with its channels held off the junctions.
+  From 50 ns after the fall the amplitude stays at {exit_min} mV or more
+  (testexit.amp_min_mv), every DIVOUT period lies within {div_min} to {div_max} tank periods,
+  so no cycle is lost or added, and the reference channels stay at {ref_min} V or above.
+- Code change. The bank's units switch through their rhigh strings. A one-LSB change
+  (7 to 8) settles to within 0.1 LSB in 577 ns at slow and 346 ns at fast, and a change
+  from 0 to 15 or back within 769 ns at slow and 403 ns at fast, all inside the sequencer's
+  2.56 us wait (make codestep, 1.5 us runs). On its way a one-LSB change passes 6.8 LSB
+  beyond its target, because the drivers turn bit 3's units on before bits 0 to 2 are off,
+  so a count of a running sensor should wait out the change. A TEST exit with CODE
+  different from SCODE is such a change (one 800 ns run at slow, SCODE 15 to CODE 0, 200 fF,
+  kept 466 mV or more from 50 ns after the fall and lost no DIVOUT cycle).
+- Supply step. The frequency moves by 23.5 MHz/V at tt, code 7 (make pushing, supply
+  50 mV either side), and the amplitude follows a 50 mV supply step to its new set point
+  (0.45 VDD) within 3.8 ns (make supplystep).
+
+.. image:: code_change.png
 
 Self-test sequencer
 -------------------
@@ -329,11 +372,9 @@ doc/plots.py build/signoff/tultank`), and the layout picture by doc/core_layout.
 Open and unmet figures
 ----------------------
 
-- The crossing of ss, 1.32 V, -20 C with IREF 10% high is not measured at codes 0 and 7:
-  ngspice found no operating point there on the extracted core. The eight other
-  crossings meet every limit (doc/crossings.rst).
 - Only the core is drawn. The head, amplitude loop, bias, sense block, divider and
   buffer are simulated from their schematics with estimated wire loads.
-- The continuous-integration run's time is recorded in the README against the 30-minute
-  aim.
-
+- The model reads 0.4% low at code 0 because its core bench holds the tank's common mode
+  still (doc/model.rst); this is inside the 1% row and not corrected.
+- A one-LSB code change passes 6.8 LSB beyond its target while the bank's units switch.
+  The drivers, which are drawn in the core, are not changed.

@@ -297,7 +297,7 @@ core. The runs are named by their bench and corner.
        the settled amplitude.
      - enable bench at every corner (rows enable_restart, at most 1.2, and
        varactor_soa_enable, 1.6 V) and once at ff, 1.32 V, 85 C with worst-case passives
-       (1.092, 1.596 V from the first start, 1.529 V on the restart)
+       (1.092 and 1.592 V)
    * - G5
      - With the supply ramped from 0 in 5 ns and EN 5 ns later, the head's gate (hbias,
        1.9 pF through 40 kohm) stayed high for about 76 ns and the tank had not started

@@ -100,14 +100,14 @@ def shift_plot():
     sensors = np.linspace(0, 200e-15, 21)
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        tank, _ = model.calibrated(table[corner], netlist, f"plots_{corner}")
+        tank, _ = model.from_blocks(table[corner], netlist, f"plots_{corner}")
         for code, style in ((0, "-"), (7, "--"), (15, ":")):
             base = tank.frequency(code, 0.0)
             shift = [(base - tank.frequency(code, sensor)) / 1e6 for sensor in sensors]
             axes.plot(sensors * 1e15, shift, style, color=COLOURS[corner], lw=1, label=f"{corner}, code {code}")
     axes.set_xlabel("sensor capacitance (fF)")
     axes.set_ylabel("shift from 0 fF (MHz)")
-    axes.set_title("model, calibrated on the extracted core", fontsize=9)
+    axes.set_title("model, from block benches on the extracted core", fontsize=9)
     axes.legend(fontsize=7, ncol=3)
     save(figure, "sensor_shift.png")
 

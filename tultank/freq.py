@@ -142,17 +142,22 @@ def amplitude(time, value, cycles=10, edge="rise"):
     return (value[window].max() - value[window].min()) / 2
 
 
-def envelope(time, value):
-    """Peak of |value| in each period, with the period's end time."""
+def envelope(time, value, fitted=False):
+    """Peak of |value| in each period, with the period's end time; fitted reads it with fitted_peak."""
     edges = crossings(time, value)
     if len(edges) < 3:
         raise WaveformError(f"{len(edges)} crossings, too few for an envelope")
     ends, peaks = [], []
     for start, end in zip(edges[:-1], edges[1:]):
         window = (time >= start) & (time <= end)
-        if window.any():
+        if fitted and window.sum() >= 3:
+            ends.append(end)
+            peaks.append(fitted_peak(time[window], np.abs(value[window])))
+        elif not fitted and window.any():
             ends.append(end)
             peaks.append(np.abs(value[window]).max())
+    if not ends:
+        raise WaveformError("no period with enough points for an envelope")
     return np.array(ends), np.array(peaks)
 
 
@@ -817,22 +822,6 @@ TEST = "v(test)"
 REFERENCE_CHANNELS = ("v(xdut.xsense.refa)", "v(xdut.xsense.refb)")
 
 
-def fitted_envelope(time, value):
-    """Peak of |value| in each period, read with fitted_peak, with the period's end time."""
-    edges = crossings(time, value)
-    if len(edges) < 3:
-        raise WaveformError(f"{len(edges)} crossings, too few for an envelope")
-    ends, peaks = [], []
-    for start, end in zip(edges[:-1], edges[1:]):
-        window = (time >= start) & (time <= end)
-        if window.sum() >= 3:
-            ends.append(end)
-            peaks.append(fitted_peak(time[window], np.abs(value[window])))
-    if not ends:
-        raise WaveformError("no period with enough points for an envelope")
-    return np.array(ends), np.array(peaks)
-
-
 def fitted_trough(time, value):
     """Lowest value, each local minimum read from a parabola as in fitted_peak."""
     return -fitted_peak(time, -value)
@@ -878,7 +867,7 @@ def testexit(folder, vdd):
             show(f"amp_c{code}_{sensor}_end_mv", 1e3 * settled(run.time, run.tank))
             period = 1 / run.raw_frequency()
 
-            ends, peaks = fitted_envelope(run.time, run.tank)
+            ends, peaks = envelope(run.time, run.tank, fitted=True)
             late = ends > fall + EXIT_ALLOWANCE
             if late.sum() < 10:
                 raise WaveformError(f"{run.name}: too few periods after the settling allowance")
