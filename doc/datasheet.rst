@@ -83,13 +83,16 @@ Operating conditions
      - 200 fF baseline plus 0 to 200 fF of sensor, 10 ohm in series
    * - Logic inputs
      - CMOS levels, 100 ps edges through 200 ohm in the benches
+   * - Power-up
+     - EN low until 30 ns after VDD is within its rated range
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from `signoff run signoff/tultank.toml` on the commit that moved
-the benches to trapezoidal integration (900d467), with the core simulated from its
-extracted layout and the other blocks from their schematics. Minimum and maximum are
+Every figure below comes from the `signoff run signoff/tultank.toml` of a clean-clone
+`.ci/run` of commit 1f38852, with the core simulated from its extracted layout and the
+other blocks from their schematics. Every tank frequency is corrected for the trapezoidal
+time step (doc/step_study.rst). Minimum and maximum are
 over the three corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA,
 worst-case R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Typical is tt.
 The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.toml BENCH
@@ -106,9 +109,9 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - Limit
      - Run (figure)
    * - Tank frequency, code 0 (GHz)
-     - 2.825
-     - 2.879
-     - 2.937
+     - 2.826
+     - 2.880
+     - 2.938
      - at least 2.60
      - bank.f_code0_ghz
    * - Tank frequency, code 15 (GHz)
@@ -118,127 +121,205 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - at most 2.40
      - bank.f_code15_ghz
    * - Tank frequency, code 7, whole circuit (GHz)
-     - 2.455
-     - 2.527
-     - 2.604
+     - 2.454
+     - 2.525
+     - 2.602
      - 2.40 to 2.60 at tt
      - tran.f_ghz
    * - Highest tank frequency, code 0, no sensor (GHz)
-     - 2.910
-     - 2.969
-     - 3.032
+     - 2.911
+     - 2.970
+     - 3.033
      -
      - bank.f_open_ghz
    * - Worst step DNL, codes 0 to 15 (LSB)
-     - 0.0032
-     - 0.0037
-     - 0.0041
+     - 0.0034
+     - 0.0034
+     - 0.0044
      - at most 0.5
      - bank.dnl_worst_lsb
-   * - Step 7 to 8 under mismatch, 20 samples at tt (LSB)
-     - -0.0051
-     -
-     - 0.0102
-     - -0.5 to 0.5
-     - step78.dnl_lsb
    * - Shift from 100 to 200 fF at code 7 (MHz)
-     - 50.3
-     - 54.7
-     - 59.3
+     - 50.4
+     - 54.8
+     - 59.4
      - at least 45
      - sense.shift_mhz
-   * - Differential peak amplitude, every code, 0 to 200 fF and TEST mode (mV)
-     - 469
-     - 525 to 545
-     - 606
+   * - Differential peak amplitude, every code, 0 to 200 fF and TEST mode, lowest (mV)
+     - 466
+     - 527
+     - 587
      - at least 400
-     - bank.amp_min_mv, bank.amp_max_mv
+     - bank.amp_min_mv
+   * - Differential peak amplitude, highest (mV)
+     - 487
+     - 547
+     - 610
+     -
+     - bank.amp_max_mv
    * - Largest varactor terminal-pair voltage, bank (V)
-     - 1.238
-     - 1.365
-     - 1.493
+     - 1.254
+     - 1.373
+     - 1.505
      - at most 1.6
      - bank.varactor_peak_v
-   * - Largest varactor terminal-pair voltage, start-up and edges (V)
-     - 1.253
-     - 1.402
-     - 1.542
+   * - Largest varactor terminal-pair voltage, start-up (V)
+     - 1.264
+     - 1.419
+     - 1.558
      - at most 1.6
-     - startup.varactor_peak_v, loop.varactor_peak_v
+     - startup.varactor_peak_v
    * - Enable to 90% amplitude (ns)
-     - 10.4
-     - 14.3
-     - 22.6
+     - 10.5
+     - 14.5
+     - 23.3
      - at most 50
      - startup.t90_ns
    * - Amplitude loop overshoot after a load step (%)
-     - 1.47
-     - 2.13
-     - 3.80
+     - 2.83
+     - 2.83
+     - 5.39
      - at most 20
      - loop.overshoot_pct
-   * - Tank over DIVOUT frequency
-     - 7.9998
-     - 8.0000
-     - 8.0000
-     - 7.99 to 8.01
-     - bank.ratio_min, bank.ratio_max, tran.ratio
-   * - DIVOUT, highest (MHz)
-     - 363.7
-     - 371.2
-     - 379.0
+   * - Lowest amplitude after TEST rises and the load steps (mV)
+     - 194
+     - 238
+     - 345
+     -
+     - loop.amp_min_edges_mv
+   * - Highest amplitude after TEST rises and the load steps (mV)
+     - 551
+     - 581
+     - 610
+     -
+     - loop.amp_max_edges_mv
+   * - Largest varactor terminal-pair voltage, loop bench (V)
+     - 1.251
+     - 1.401
+     - 1.541
+     - at most 1.6
+     - loop.varactor_peak_v
+   * - Lowest amplitude from 50 ns after TEST falls (mV)
+     - 468
+     - 524
+     - 581
+     - at least 400
+     - testexit.amp_min_mv
+   * - Shortest DIVOUT period through the TEST fall (tank periods)
+     - 7.68
+     - 7.76
+     - 7.82
+     - at least 7.5
+     - testexit.divout_period_min
+   * - Longest DIVOUT period through the TEST fall (tank periods)
+     - 8.16
+     - 8.22
+     - 8.26
+     - at most 8.5
+     - testexit.divout_period_max
+   * - Lowest reference switch channel after TEST falls (V)
+     - -0.176
+     - -0.173
+     - -0.137
+     - at least -0.3
+     - testexit.ref_channel_min_v
+   * - Largest varactor terminal-pair voltage, TEST exit (V)
+     - 1.265
+     - 1.386
+     - 1.534
+     - at most 1.6
+     - testexit.varactor_peak_v
+   * - Peak after 5 ns of EN low, over the settled amplitude
+     - 1.100
+     - 1.145
+     - 1.145
+     - at most 1.2
+     - enable.peak_ratio
+   * - Largest varactor terminal-pair voltage, EN low and restart (V)
+     - 1.264
+     - 1.419
+     - 1.558
+     - at most 1.6
+     - enable.varactor_peak_v
+   * - Tank over DIVOUT frequency, lowest
+     - 7.99969
+     - 7.99981
+     - 7.99989
+     - at least 7.99
+     - bank.ratio_min
+   * - Tank over DIVOUT frequency, highest
+     - 8.00002
+     - 8.00002
+     - 8.00006
+     - at most 8.01
+     - bank.ratio_max
+   * - DIVOUT, code 0, no sensor (MHz)
+     - 363.8
+     - 371.3
+     - 379.1
      -
      - bank.divout_max_mhz
    * - Supply current, code 7 (mA)
-     - 3.88
-     - 4.40
-     - 5.13
+     - 4.05
+     - 4.62
+     - 5.41
      -
      - tran.current_ma
    * - Supply power, code 7 (mW)
-     - 4.19
-     - 5.27
-     - 6.77
+     - 4.37
+     - 5.54
+     - 7.15
      - at most 12 at tt
      - tran.power_mw
    * - Frequency drift from -20 to 85 C, code 7 (%)
-     - 0.057
-     - 0.061
+     - 0.051
+     - 0.060
      - 0.100
      - at most 2 (stretch)
      - drift.drift_pct
    * - DC across the electrode, SENSP against SENSN, code 7 (mV)
-     - -409
+     - -405
      - -316
-     - -241
+     - -245
      -
      - sense.electrode_dc_mv
    * - TEST mode, SCODE 0 (GHz)
-     - 2.814
-     - 2.888
-     - 2.972
+     - 2.816
+     - 2.890
+     - 2.974
      -
      - bank.f_t0_ghz
    * - TEST mode, SCODE 15 (GHz)
-     - 2.159
-     - 2.247
-     - 2.347
+     - 2.160
+     - 2.248
+     - 2.348
      -
      - bank.f_t15_ghz
-   * - Lowest amplitude after a TEST or code edge (mV)
-     - 157
-     - 159
-     - 268
+   * - Model error against the transistors, codes 0 to 15 (%)
+     - 0.396
+     - 0.417
+     - 0.421
+     - at most 1
+     - model.err_pct
+   * - Step 7 to 8 under mismatch, 20 samples at tt (LSB)
+     - -0.0039
      -
-     - loop.amp_min_edges_mv
-   * - Highest amplitude after a TEST or code edge (mV)
-     - 626
-     - 710
-     - 739
+     - 0.0065
+     - -0.5 to 0.5
+     - step78.dnl_lsb
+   * - Amplitude at slow, code 15, 200 fF, 10 mismatch samples (mV)
+     - 445.4
      -
-     - loop.amp_max_edges_mv
+     - 487.2
+     - at least 400
+     - amplitude_mismatch.amp_mv
+   * - Power-up, 90% amplitude from EN 30 ns after the supply (ns)
+     - 12.6
+     -
+     - 36.5
+     - at most 50
+     - powerup.t90_ns
 
-DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 379.5 MHz
+DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 379.7 MHz
 (doc/crossings.rst). The sequencer's flow constrains DIVOUT 10% above that, at 417.5 MHz.
 
 Model and phase noise
@@ -248,13 +329,13 @@ The frequency model (`tultank.model`, doc/model.rst) solves the tank's susceptan
 block benches at each corner: the unit cell, the sensor path, the extracted core with the
 pair at the loop's amplitude and common mode, and the top level's other loads at the tank
 and CT. No parameter is fitted to a whole-circuit run. Its worst error against the
-transistors over codes 0 to 15 is MODEL_ERR (model.err_pct, limit 1%, reading low at code 0),
+transistors over codes 0 to 15 is 0.42% at tt, 0.42% at slow and 0.40% at fast (model.err_pct, limit 1%, reading low at code 0),
 with the transistor frequencies corrected for the time step. `python -m tultank.model
 --code 7 --csens 100f --corner fast` prints the model's frequency at one point with its
 error there.
 
-The phase noise at 1 MHz offset, code 7, is an estimate: -118.9 dBc/Hz at tt, -119.0 at
-slow and -118.5 at fast (model.pn_1m_dbc, stretch row at -105 dBc/Hz). It is a Leeson
+The phase noise at 1 MHz offset, code 7, is an estimate: -118.3 dBc/Hz at tt, -118.4 at
+slow and -117.9 at fast (model.pn_1m_dbc, stretch row at -105 dBc/Hz). It is a Leeson
 estimate from ngspice `.noise` of the pair, head and amplitude loop at their operating
 point, with the tank's Q and amplitude. ngspice has no periodic noise analysis, so the
 oscillator's cyclostationary noise is not simulated, and the estimate is pessimistic
@@ -266,7 +347,7 @@ Electrode bias
 --------------
 
 SENSP is coupled into TANKP through the sensor switch and sits near VSS, while SENSN is
-the tank's common mode. About 0.24 to 0.41 V of DC therefore stands across the electrode
+the tank's common mode. About 0.25 to 0.41 V of DC therefore stands across the electrode
 (SENSP below SENSN). A wetted electrode polarises under DC, so the system should choose
 an electrode coating or a measurement sequence that tolerates it.
 
@@ -287,38 +368,38 @@ passed. The figures come from the extracted core with the other blocks as schema
 
 - Power-up. EN must stay low until 30 ns after VDD has reached its rated range. The
   powerup bench ramps VDD, the IREF source and the logic inputs from 0 V in 5 ns and raises
-  EN 30 ns later; the tank then reaches 90% of its amplitude in {pu_slow} ns at slow and
-  {pu_fast} ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
+  EN 30 ns later; the tank then reaches 90% of its amplitude in 36.5 ns at slow and
+  12.6 ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
   the bias shorts the head's gate filter until the head carries its current, and the set
   point's holds are split between VDD and VSS, so both follow the ramp. EN tied to VDD is
   not a supported power-up. DIVOUT's frequency is final once the bank's bias has settled,
   as after a code change (below).
 - EN low while running. EN low clears the loop's release latch and timer at once, so a
   restart is held like a first start. After 5 ns of EN low the envelope peaks at
-  {en_max} times its settled value at worst (enable.peak_ratio, against 1.2), with every
-  varactor pair at {en_var} V or less. After 20 and 300 ns of EN low at fast, code 0 with
+  1.145 times its settled value at worst (enable.peak_ratio, against 1.2), with every
+  varactor pair at 1.558 V or less. After 20 and 300 ns of EN low at fast, code 0 with
   no sensor, the peaks are 1.200 and 1.224 times, the latter being the first start-up's
   own overshoot there (733.9 against 599.5 mV), and the tank reaches 90% within 4.3 ns
   (copies of the enable deck).
 - TEST rising. The reference path's bias settles after TEST rises, and in that time the
-  amplitude dips to {rise_min} mV at worst (loop.amp_min_edges_mv) before the loop restores
+  amplitude dips to 194 mV at worst (loop.amp_min_edges_mv) before the loop restores
   it. The sequencer waits 2.56 us after TEST rises.
 - TEST falling. The sensor switch's channel is held at VDD/10 in both modes, and the
   reference switch opens over a few tank cycles with its channels held off the junctions.
-  From 50 ns after the fall the amplitude stays at {exit_min} mV or more
-  (testexit.amp_min_mv), every DIVOUT period lies within {div_min} to {div_max} tank periods,
-  so no cycle is lost or added, and the reference channels stay at {ref_min} V or above.
+  From 50 ns after the fall the amplitude stays at 468 mV or more
+  (testexit.amp_min_mv), every DIVOUT period lies within 7.68 to 8.26 tank periods,
+  so no cycle is lost or added, and the reference channels stay at -0.176 V or above.
 - Code change. The bank's units switch through their rhigh strings. A one-LSB change
-  (7 to 8) settles to within 0.1 LSB in 577 ns at slow and 346 ns at fast, and a change
-  from 0 to 15 or back within 769 ns at slow and 403 ns at fast, all inside the sequencer's
-  2.56 us wait (make codestep, 1.5 us runs). On its way a one-LSB change passes 6.8 LSB
+  (7 to 8) settles to within 0.1 LSB in 577 ns at slow and 345 ns at fast, and a change
+  from 0 to 15 or back within 789 ns at slow and 403 ns at fast, all inside the sequencer's
+  2.56 us wait (make codestep, 1.5 us runs of commit bc330e8). On its way a one-LSB change passes 6.8 LSB
   beyond its target, because the drivers turn bit 3's units on before bits 0 to 2 are off,
   so a count of a running sensor should wait out the change. A TEST exit with CODE
   different from SCODE is such a change (one 800 ns run at slow, SCODE 15 to CODE 0, 200 fF,
   kept 466 mV or more from 50 ns after the fall and lost no DIVOUT cycle).
-- Supply step. The frequency moves by 23.5 MHz/V at tt, code 7 (make pushing, supply
+- Supply step. The frequency moves by 23.9 MHz/V at tt, code 7 (make pushing of commit bc330e8, supply
   50 mV either side), and the amplitude follows a 50 mV supply step to its new set point
-  (0.45 VDD) within 3.8 ns (make supplystep).
+  (0.45 VDD) within 4.1 ns (make supplystep).
 
 .. image:: code_change.png
 
@@ -360,8 +441,10 @@ sense, divider and buffer) are schematics and are not drawn yet.
 Plots
 -----
 
-The plots are generated by doc/plots.py from the sign-off run above (`python3
-doc/plots.py build/signoff/tultank`), and the layout picture by doc/core_layout.py.
+The plots are generated by doc/plots.py from the sign-off run above and the code-change
+runs (`python3 doc/plots.py build/signoff/tultank --model --codestep
+build/signoff/codestep`, where --model runs the model's block benches for the shift plot),
+and the layout picture by doc/core_layout.py.
 
 .. image:: frequency_code.png
 

@@ -278,7 +278,7 @@ core. The runs are named by their bench and corner.
      - Every edge of the loop bench is followed by 100 ns or more and a settled check on
        amplitude and frequency. The code-change bench runs 7 to 8, 0 to 15 and 15 to 0 for
        1.5 us at slow and fast (make codestep, outside CI). To 0.1 LSB, 7 to 8 settles in
-       577 ns at slow and 346 ns at fast, 0 to 15 in 769 and 358 ns, 15 to 0 in 715 and
+       577 ns at slow and 345 ns at fast, 0 to 15 in 789 and 357 ns, 15 to 0 in 712 and
        403 ns, all inside the sequencer's 2.56 us wait. A one-LSB change passes 6.8 LSB
        beyond its target on the way, because the drivers turn bit 3's units on before bits
        0 to 2 are off. The drivers are drawn in the core and are not changed; the datasheet
@@ -318,8 +318,8 @@ core. The runs are named by their bench and corner.
      - t90 is timed from the tank's first 1 mV after EN; the startup bench runs code 0 at
        0 fF; peaks are read with a three-point parabolic fit at each local maximum, which
        removes the sampling error of a 16 ps step; the model prints the step and length
-       read from its own deck; make pushing and make supplystep measure 23.5 MHz/V and a
-       settling within 3.8 ns of a 50 mV step at tt (datasheet).
+       read from its own deck; make pushing and make supplystep measure 23.9 MHz/V and a
+       settling within 4.1 ns of a 50 mV step at tt (datasheet).
      - startup bench at every corner (t90_ns, varactor_peak_v); tests of the model's
        printout; pushing and supplystep records
    * - G7
@@ -433,7 +433,7 @@ core. The runs are named by their bench and corner.
      - With a 0.3 us bank time constant the 15-LSB change would still be 0.1 LSB off at
        1.5 us, and 2.3 us at 0.46 us (hand estimate).
      - minor
-     - Measured: 0 to 15 settles to 0.1 LSB in 769 ns and 15 to 0 in 715 ns at slow (the
+     - Measured: 0 to 15 settles to 0.1 LSB in 789 ns and 15 to 0 in 712 ns at slow (the
        cold, worst-passive corner), and each run holds within 0.1 LSB for its last 0.7 us.
      - codestep records at slow and fast
    * - T7

@@ -23,7 +23,8 @@ follower whose gate sits at that bias plus a set point taken from a string of li
 units. The error integrates on a cap_cmim and sets the head's controlled part, beside a
 fixed part from the IREF mirror. While EN is low the integrator is preset to its nominal
 control, and it is released once the detector reaches half the set point (or after a
-short timer). A rectified shunt from CT pulls the tank down whenever the detector passes
+short timer). EN low clears the release at once, so every restart is held like a first
+start. A rectified shunt from CT pulls the tank down whenever the detector passes
 the set point, so start-up and TEST edges cannot carry the amplitude past the ceiling
 while the integrator catches up.
 
@@ -48,14 +49,50 @@ dummy units at both ends. Every bench simulates the core from its extracted layo
 
 ## Results
 
-RESULTS_PARAGRAPH
+Every figure below comes from the clean-clone `.ci/run` of commit 1f38852, whose
+`signoff run signoff/tultank.toml` simulated every bench at every corner on the extracted
+core (`make layout`), with the other blocks from their schematics, and ended SIGNOFF PASS.
+Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
+fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every tank frequency is corrected for
+the trapezoidal time step (doc/step_study.rst). Every limit is met.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow | fast | Run (figure) |
+|---|---|---|---|---|---|
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.880 | 2.826 | 2.938 | bank.f_code0_ghz |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.244 | 2.166 | 2.330 | bank.f_code15_ghz |
+| Worst step DNL (LSB) | at most 0.5 | 0.0034 | 0.0044 | 0.0041 | bank.dnl_worst_lsb |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 527 | 466 | 587 | bank.amp_min_mv |
+| Largest amplitude over the 26 bank runs (mV) |  | 547 | 487 | 610 | bank.amp_max_mv |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.373 | 1.254 | 1.505 | bank.varactor_peak_v |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99981 | 7.99969 | 7.99989 | bank.ratio_min |
+| Divider ratio, highest of 26 runs | at most 8.01 | 8.00002 | 8.00006 | 8.00005 | bank.ratio_max |
+| DIVOUT at code 0, no sensor (MHz) |  | 371.3 | 363.8 | 379.1 | bank.divout_max_mhz |
+| Shift for 100 fF at code 7 (MHz) | at least 45 | 54.8 | 50.4 | 59.4 | sense.shift_mhz |
+| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -316 | -405 | -245 | sense.electrode_dc_mv |
+| Enable to 90% amplitude (ns) | at most 50 | 14.5 | 23.3 | 10.5 | startup.t90_ns |
+| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.419 | 1.264 | 1.558 | startup.varactor_peak_v |
+| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 2.83 | 2.89 | 5.39 | loop.overshoot_pct |
+| Lowest amplitude from 50 ns after TEST falls (mV) | at least 400 | 524 | 468 | 581 | testexit.amp_min_mv |
+| Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.22 | 7.82 to 8.26 | 7.68 to 8.16 | testexit.divout_period_min, divout_period_max |
+| Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.173 | -0.176 | -0.137 | testexit.ref_channel_min_v |
+| Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.265 | 1.534 | testexit.varactor_peak_v |
+| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.145 | 1.100 | 1.113 | enable.peak_ratio |
+| Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.419 | 1.264 | 1.558 | enable.varactor_peak_v |
+| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.525 | 2.454 | 2.602 | tran.f_ghz |
+| Code 7 amplitude (mV) |  | 532 | 473 | 591 | tran.amp_mv |
+| Code 7 divider ratio | 7.99 to 8.01 | 7.99992 | 7.99987 | 8.00002 | tran.ratio |
+| Supply power (mW) | at most 12 at tt | 5.54 | 4.37 | 7.15 | tran.power_mw |
+| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.060 | 0.051 | 0.100 | drift.drift_pct |
+| Model error against the transistors, codes 0 to 15 (%) | at most 1 | 0.417 | 0.421 | 0.396 | model.err_pct |
+| Phase noise at 1 MHz, code 7, estimate (dBc/Hz) | at most -105 (stretch) | -118.3 | -118.4 | -117.9 | model.pn_1m_dbc |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0039 to 0.0065 | | | step78.dnl_lsb |
+| Amplitude at code 15, 200 fF, 10 mismatch samples (mV) | at least 400 | | 445 (lowest) | | amplitude_mismatch.amp_mv |
+| Power-up, EN 30 ns after a 5 ns supply ramp, to 90% amplitude (ns) | at most 50 | | 36.5 | 12.6 | powerup.t90_ns |
 
 The loop holds the amplitude at 0.43 to 0.46 VDD over every code, the sensor range and
 TEST mode. Leaving TEST, a short EN low, power-up and code changes each have their own run,
 and the datasheet (`doc/datasheet.rst`) gives their figures: EN must rise at least 30 ns
-after the supply is up, and a code change settles to 0.1 LSB within 0.77 us at slow,
+after the supply is up, and a code change settles to 0.1 LSB within 0.79 us at slow,
 inside the sequencer's 2.56 us wait. The frequency model (`doc/model.rst`) predicts every
 code from block benches, with no fit to a whole-circuit run. The sequencer
 (`doc/sequencer.rst`) passes its testbench, its reset test, the kit's stock OpenROAD flow
@@ -113,7 +150,7 @@ core of an 8-core machine.
 | `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block | 11 min |
 | `make pytest` | Tests of the frequency extractor, the input checks, the model, the sequencer's arithmetic, the rule measurement and the netlist repair | 40 s |
 | `make cases` | Rewrites the extractor's test waveforms in `tests/cases` | seconds |
-| `make test` | The CI command: tests, rule measurement, `signoff run` of the core and of tultank, then the pending list | CI_MINUTES |
+| `make test` | The CI command: tests, rule measurement, `signoff run` of the core and of tultank, then the pending list | 22 min |
 | `python3 doc/plots.py build/signoff/tultank --codestep build/signoff/codestep` | Rewrites the datasheet's plots from a finished sign-off run and the code-change runs | seconds |
 
 `signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns any bench of the sign-off.
@@ -132,7 +169,18 @@ settling wait sized at the slowest tester clock), which the testmode bench must 
 While anything stands in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is
 not a sign-off.
 
-CI_PARAGRAPH
+## CI time
+
+The clean-clone `.ci/run` of commit 1f38852 with an empty HOME took 22.0 minutes of wall
+time on an 8-core machine and 130.2 CPU-minutes (7738 s user and 71 s system, from
+`/usr/bin/time`), against the aims of 30 minutes on 8 cores and 150 CPU-minutes, and ended
+SIGNOFF PASS for both configurations. No 2-core machine was tried; there the CPU time would set the wall time
+at about 65 minutes. The model bench counted its own 11.8 CPU-minutes over the three
+corners in that run. Single runs outside CI put the bank at about 7 CPU-minutes a corner
+(418 s at slow), the flow at about 25 (a separate `make flow`, most of it the detailed
+router and the kit's DRC of the routed block), and the 20 step78 samples at about 17 (from
+one sample's runs). The transition benches, the bank and step78 run at a 16 ps step with
+the step correction, and the whole-circuit decks use KLU.
 
 ## Ports
 
