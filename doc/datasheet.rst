@@ -229,9 +229,9 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - at most 1.6
      - testexit.varactor_peak_v
    * - Peak after 5 ns of EN low, over the settled amplitude
-     - 1.100
-     - 1.145
-     - 1.145
+     - 1.101
+     - 1.146
+     - 1.146
      - at most 1.2
      - enable.peak_ratio
    * - Largest varactor terminal-pair voltage, EN low and restart (V)
@@ -376,7 +376,7 @@ passed. The figures come from the extracted core with the other blocks as schema
   as after a code change (below).
 - EN low while running. EN low clears the loop's release latch and timer at once, so a
   restart is held like a first start. After 5 ns of EN low the envelope peaks at
-  1.145 times its settled value at worst (enable.peak_ratio, against 1.2), with every
+  1.146 times its settled value at worst (enable.peak_ratio, against 1.2), with every
   varactor pair at 1.558 V or less. After 20 and 300 ns of EN low at fast, code 0 with
   no sensor, the peaks are 1.200 and 1.224 times, the latter being the first start-up's
   own overshoot there (733.9 against 599.5 mV), and the tank reaches 90% within 4.3 ns

@@ -547,7 +547,7 @@ def enable(folder, vdd):
     show("amp_before_mv", 1e3 * amplitude(run.time[before], run.tank[before], 20))
     final = settled(run.time, run.tank)
     show("amp_mv", 1e3 * final)
-    ends, peaks = envelope(run.time, run.tank)
+    ends, peaks = envelope(run.time, run.tank, fitted=True)
     after = ends > back
     if after.sum() < 10:
         raise WaveformError(f"{run.name}: too few periods after EN returns")

@@ -54,7 +54,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 1f38852, whose
 core (`make layout`), with the other blocks from their schematics, and ended SIGNOFF PASS.
 Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
 fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every tank frequency is corrected for
-the trapezoidal time step (doc/step_study.rst). Every limit is met.
+the trapezoidal time step (doc/step_study.rst). Every limit is met. The EN-restart peak
+(enable.peak_ratio) is read with the fitted peak reader of the final commit, from the
+waveforms of its own clean-clone run; the sampled reading of the earlier run was lower by
+under 0.001.
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
@@ -76,7 +79,7 @@ the trapezoidal time step (doc/step_study.rst). Every limit is met.
 | Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.22 | 7.82 to 8.26 | 7.68 to 8.16 | testexit.divout_period_min, divout_period_max |
 | Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.173 | -0.176 | -0.137 | testexit.ref_channel_min_v |
 | Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.265 | 1.534 | testexit.varactor_peak_v |
-| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.145 | 1.100 | 1.113 | enable.peak_ratio |
+| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.146 | 1.101 | 1.113 | enable.peak_ratio (see below) |
 | Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.419 | 1.264 | 1.558 | enable.varactor_peak_v |
 | Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.525 | 2.454 | 2.602 | tran.f_ghz |
 | Code 7 amplitude (mV) |  | 532 | 473 | 591 | tran.amp_mv |
