@@ -55,9 +55,8 @@ core (`make layout`), with the other blocks from their schematics, and ended SIG
 Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
 fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every tank frequency is corrected for
 the trapezoidal time step (doc/step_study.rst). Every limit is met. The EN-restart peak
-(enable.peak_ratio) is read with the fitted peak reader of the final commit, from the
-waveforms of its own clean-clone run; the sampled reading of the earlier run was lower by
-under 0.001.
+(enable.peak_ratio) comes from the clean-clone run of commit 5722443, which reads it with
+the fitted peak reader; the sampled reading of the earlier run was lower by under 0.001.
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
@@ -178,10 +177,10 @@ The clean-clone `.ci/run` of commit 1f38852 with an empty HOME took 22.0 minutes
 time on an 8-core machine and 130.2 CPU-minutes (7738 s user and 71 s system, from
 `/usr/bin/time`), against the aims of 30 minutes on 8 cores and 150 CPU-minutes, and ended
 SIGNOFF PASS for both configurations. No 2-core machine was tried; there the CPU time would set the wall time
-at about 65 minutes. The clean-clone run of commit 1be6a3d, which adds documents and one
-refactor of the extractor's envelope reader to the same circuit and benches, took 21.4
-minutes and 126.4 CPU-minutes (7513 s user, 70 s system) and also ended SIGNOFF PASS for
-both configurations. The model bench counted its own 11.8 CPU-minutes over the three
+at about 65 minutes. The clean-clone runs of commit 1be6a3d (documents and one refactor of the extractor's
+envelope reader on the same circuit and benches) and of commit 5722443 (the EN-restart
+peak read with the fitted peak reader) took 21.4 and 22.8 minutes and 126.4 and
+133.7 CPU-minutes, and both ended SIGNOFF PASS for both configurations. The model bench counted its own 11.8 CPU-minutes over the three
 corners in that run. Single runs outside CI put the bank at about 7 CPU-minutes a corner
 (418 s at slow), the flow at about 25 (a separate `make flow`, most of it the detailed
 router and the kit's DRC of the routed block), and the 20 step78 samples at about 17 (from
