@@ -103,8 +103,8 @@ layout: $(GDS) $(EXTRACTED)
 
 gds: $(GDS)
 
-$(GDS): tultank/layout.py spice/tultank_core.sp spice/tultank_pair.sp spice/tultank_varunit.sp spice/tultank_vardrv.sp | venv
-	python3 tultank/layout.py
+$(GDS): tultank/layout.py tultank/draw.py spice/tultank_core.sp spice/tultank_pair.sp spice/tultank_varunit.sp spice/tultank_vardrv.sp | venv
+	python3 -m tultank.layout
 
 $(EXTRACTED): $(GDS) tultank/extracted.py spice/tultank_core.sp
 	signoff extract -D netlist= $(CORE) tultank_core
@@ -114,7 +114,7 @@ rules: $(GDS)
 	python3 -m tultank.rules $(GDS)
 
 picture: $(GDS)
-	python3 doc/core_layout.py
+	python3 doc/layout_pictures.py
 
 # SEQUENCER
 # The testbench plays the model's TEST-mode frequencies from tultank/model_test_mode.json.

@@ -1,5 +1,5 @@
 .include tultank_core.sp
-.include tultank_div8.sp
+.include tultank_divider.sp
 .include tultank_amplitude.sp
 
 * tultank top level
@@ -17,12 +17,12 @@ xcore tankp tankn code0 code1 code2 code3 scode0 scode1 scode2 scode3 test msb v
 xsense tankp tankn sensp test vdd vss tultank_sense
 
 * COUNTING OUTPUT
-xdiv tankp tankn divp divn nbias en vdd vss tultank_div8
-xc2c divp divn divout nbias en vdd vss tultank_c2c
+xdivider tankp tankn divout nbias en vdd vss tultank_divider
 
 * WIRE LOAD ESTIMATES
 cwirep tankp vss 40f   ; estimate: tank routing to the sense block and divider
 cwiren tankn vss 40f   ; estimate: tank routing to the sense block and divider
 cwirect ct vss 100f    ; estimate: head to centre-tap pad
+csensp sensp vss 30f   ; estimate: sense block to SENSP pad
 ccontrol control vss 30f  ; estimate: loop output to the head
 .ends tultank

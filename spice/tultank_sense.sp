@@ -14,7 +14,6 @@ csense_gate sense_gate vss 10f  ; wire load estimate
 xcouple tankp sense_side cap_cmim w=82u l=82u  ; about 10 pF, passes about 89% of the electrode step
 ccouple sense_side vss 70f  ; wire load estimate, bottom plate of the coupling capacitor
 xswitch sense_side switch_gate sensp vss sg13_lv_nmos w=120u l=0.13u ng=24  ; under 20 ohm up to 0.45 V on the channel at slow
-csensp sensp vss 30f  ; wire load estimate, SENSP pad route
 
 * SWITCH GATE
 * The gate is fed through rppd and held by a small capacitor, so it follows about half of the channel swing.
