@@ -97,11 +97,21 @@ pushing supplystep: venv layout
 	signoff sim benches/supply.toml $@ --corner tt --out build/signoff/$@
 
 # LAYOUT
-# The benches simulate the core through the project's netlist: Magic's extraction with the MOS fingers merged
-# and the varactor junctions mended (tultank/extracted.py). With netlist empty, signoff extract gives Magic's.
-layout: $(GDS) $(EXTRACTED)
+# Three drawn blocks, each drawn by its own script from its schematic's sizes with the helpers of
+# tultank/draw.py. The benches simulate each through the project's netlist: Magic's extraction with the MOS
+# fingers merged and the junctions mended (tultank/extracted.py). With netlist empty, signoff extract gives Magic's.
+SENSE := signoff/sense.toml
+DIVIDER := signoff/divider.toml
+SENSE_GDS := build/layout/tultank_sense.gds
+SENSE_EXTRACTED := build/layout/tultank_sense.spice
+SENSE_RC := build/layout/tultank_sense_rc.spice
+DIVIDER_GDS := build/layout/tultank_divider.gds
+DIVIDER_EXTRACTED := build/layout/tultank_divider.spice
+ALL_GDS := $(GDS) $(SENSE_GDS) $(DIVIDER_GDS)
 
-gds: $(GDS)
+layout: $(EXTRACTED) $(SENSE_EXTRACTED) $(SENSE_RC) $(DIVIDER_EXTRACTED)
+
+gds: $(ALL_GDS)
 
 $(GDS): tultank/layout.py tultank/draw.py spice/tultank_core.sp spice/tultank_pair.sp spice/tultank_varunit.sp spice/tultank_vardrv.sp | venv
 	python3 -m tultank.layout
@@ -110,10 +120,33 @@ $(EXTRACTED): $(GDS) tultank/extracted.py spice/tultank_core.sp
 	signoff extract -D netlist= $(CORE) tultank_core
 	python3 -m tultank.extracted build/extracted/tultank_core.spice $@ --schematic spice/tultank_core.sp
 
-rules: $(GDS)
-	python3 -m tultank.rules $(GDS)
+# sensor network
+# The whole-circuit benches simulate its capacitance alone, whose MOS fingers merge, and the block's own
+# row its wiring's resistance too. The resistance moves the code 7 frequency by 0.02% at tt, and its
+# unmerged fingers slow a whole-circuit run by about a third.
+$(SENSE_GDS): tultank/layout_sense.py tultank/draw.py spice/tultank_sense.sp | venv
+	python3 -m tultank.layout_sense
 
-picture: $(GDS)
+$(SENSE_EXTRACTED): $(SENSE_GDS) tultank/extracted.py spice/tultank_sense.sp
+	signoff extract -D netlist= -D parasitics=c $(SENSE) tultank_sense
+	python3 -m tultank.extracted build/extracted/tultank_sense.spice $@ --schematic spice/tultank_sense.sp
+
+$(SENSE_RC): $(SENSE_EXTRACTED)
+	signoff extract -D netlist= $(SENSE) tultank_sense
+	python3 -m tultank.extracted build/extracted/tultank_sense.spice $@ --schematic spice/tultank_sense.sp
+
+# divider chain
+$(DIVIDER_GDS): tultank/layout_divider.py tultank/draw.py spice/tultank_divider.sp | venv
+	python3 -m tultank.layout_divider
+
+$(DIVIDER_EXTRACTED): $(DIVIDER_GDS) tultank/extracted.py spice/tultank_divider.sp
+	signoff extract -D netlist= $(DIVIDER) tultank_divider
+	python3 -m tultank.extracted build/extracted/tultank_divider.spice $@ --schematic spice/tultank_divider.sp
+
+rules: $(ALL_GDS)
+	status=0; for gds in $(ALL_GDS); do echo "--- $$gds"; python3 -m tultank.rules $$gds || status=1; done; exit $$status
+
+picture: $(ALL_GDS)
 	python3 doc/layout_pictures.py
 
 # SEQUENCER
@@ -143,9 +176,12 @@ cases: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-# The core's own run checks DRC and LVS of the drawn core; the main run simulates every row on its extraction.
+# The drawn blocks' own runs check their DRC, LVS and block rows; the main run simulates every row on
+# their extractions.
 signoff: venv layout $(COSIM)
 	signoff run $(CORE) --out build/signoff/core
+	signoff run $(SENSE) --out build/signoff/sense
+	signoff run $(DIVIDER) --out build/signoff/divider
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest rules signoff

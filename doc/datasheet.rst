@@ -13,8 +13,9 @@ the bank takes SCODE, and the test-mode sequencer (tultank_seq, on sg13g2_stdcel
 sweeps SCODE from 0 to 15 and flags any step whose capacitance is outside a window.
 
 The inductor (2 nH end to end, centre-tapped, Q of 10 at 2.5 GHz) and the electrode are
-off the macro. The core (pair, bank, drivers and bias strings) is drawn and extracted;
-the other blocks are simulated from their schematics.
+off the macro. Three blocks are drawn and extracted: the core (pair, bank, drivers and
+bias strings), the sense block, and the divider with its buffer. The head, the amplitude
+loop and the bias are simulated from their schematics.
 
 .. image:: core_layout.png
    :width: 420
@@ -322,6 +323,56 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
 DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 379.7 MHz
 (doc/crossings.rst). The sequencer's flow constrains DIVOUT 10% above that, at 417.5 MHz.
 
+Divider input sensitivity
+-------------------------
+
+The divider must divide the highest tank frequency at the tank's smallest amplitude with
+margin. Its own bench (`signoff run signoff/divider.toml`) drives the extracted divider
+from a sine through 157 ohm into each pin, half the tank's resonant resistance, set so that
+the pins carry the smallest differential peak of the bank at that corner. It climbs from
+2.1 GHz in 500 MHz steps to the first frequency that fails and then halves the step three
+times. A frequency passes when nine DIVOUT periods in a row each last 8 input periods. The
+self-oscillation frequency is read with the inputs at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude (mV)
+     - Highest tank frequency (GHz)
+     - Highest divided frequency (GHz)
+     - Margin
+     - Self-oscillation (GHz)
+   * - tt
+     - 527
+     - 2.96
+     - 6.85
+     - 2.31
+     - 4.42
+   * - slow
+     - 465
+     - 2.90
+     - 6.29
+     - 2.17
+     - 3.96
+   * - fast
+     - 586
+     - 3.02
+     - 7.16
+     - 2.37
+     - 4.92
+   * - ff, 1.32 V, -20 C
+     - 592
+     - 3.04
+     - 7.54
+     - 2.48
+     - 4.77
+
+The margin must be at least 1.2 (divider.margin). The last row is the crossing of the
+rated ranges with the highest tank frequency, run once outside CI. Under mismatch, ten
+fixed-seed samples at slow divide up to 6.10 GHz at least (margin 2.10), also a recorded
+run outside CI.
+
 Model and phase noise
 ---------------------
 
@@ -355,8 +406,10 @@ TEST mode
 ---------
 
 TEST swaps the electrode for the on-chip 300 fF reference and hands the bank to SCODE.
-The sensor switch's channel is held at VDD/10 in both modes, so the electrode moves the
-TEST-mode frequency by under 3 MHz over 0 to 200 fF. The sequencer waits 128 tester clocks
+The sensor switch's channel is held at VDD/10 in both modes, and the electrode moves the
+TEST-mode frequency by 4.8 MHz from 0 to 200 fF at tt, SCODE 7 (tran bench with TEST high,
+all three blocks extracted). Most of it is the drawn metal between the off switch's finger
+strips. The sequencer judges the steps between codes, which this offset does not move. The sequencer waits 128 tester clocks
 (2.56 us at its fastest clock of 50 MHz) after TEST rises and after every code change.
 
 Mode changes
@@ -435,8 +488,30 @@ rhigh strings in 93,551 um2, drawn in mirror-symmetric halves about the tank's a
 the unit cells of each bit in common-centroid order and dummy units at both ends. It
 passes the kit's DRC and LVS (`signoff run signoff/core.toml`) and the project's own LU.b
 and wide-metal spacing measurement (`make rules`). Its switched range at 2.5 GHz is 850 to
-1091 fF over the corners (core.span_ff). The other blocks (head, amplitude loop, bias,
-sense, divider and buffer) are schematics and are not drawn yet.
+1091 fF over the corners (core.span_ff).
+
+The sense block (tultank_sense, 12,997 um2) places the 10 pF coupling capacitor as two
+58 um cap_cmim halves, since the kit allows at most 5625 um2 in one MIM, with TANKP on
+their TopMetal1 and the 120 um sensor switch at their edge over the SENSP pad. The switch's
+drains rise into a plate over the device and its sources run on Metal1 into a bus under
+it, so the electrode reaches the tank through 19.6 fF while the switch is off. The sensor
+path's series resistance at 2.5 GHz, TANKP to SENSP with TEST low, is 7.73 ohm at tt,
+10.25 at slow and 7.18 at fast on the extracted layout with its wiring resistance, against
+7.09, 9.54 and 6.53 on the schematic (sense_block.r_series_ohm, limit 20 ohm). The wiring
+gives 0.46 to 0.58 ohm of the difference.
+
+The divider (tultank_divider, 8,878 um2) draws each stage as a master over its slave turned
+by 180 degrees, so both clock rows face one channel and each clock net is one straight,
+mirrored line. Every latch is mirror-symmetric, and the data between latches runs on
+matched Metal4 lanes. The stage-1 clock nets carry 5.5 fF of wiring each. Both blocks
+pass the kit's DRC and LVS (`signoff run signoff/sense.toml`, `signoff/divider.toml`) and
+the project's LU.b and wide-metal measurement (`make rules`).
+
+.. image:: sense_layout.png
+   :width: 420
+
+.. image:: divider_layout.png
+   :width: 420
 
 Plots
 -----
@@ -444,7 +519,7 @@ Plots
 The plots are generated by doc/plots.py from the sign-off run above and the code-change
 runs (`python3 doc/plots.py build/signoff/tultank --model --codestep
 build/signoff/codestep`, where --model runs the model's block benches for the shift plot),
-and the layout picture by doc/core_layout.py.
+and the layout pictures by doc/layout_pictures.py.
 
 .. image:: frequency_code.png
 
@@ -455,8 +530,10 @@ and the layout picture by doc/core_layout.py.
 Open and unmet figures
 ----------------------
 
-- Only the core is drawn. The head, amplitude loop, bias, sense block, divider and
-  buffer are simulated from their schematics with estimated wire loads.
+- The head, amplitude loop and bias are not drawn. They are simulated from their
+  schematics with estimated wire loads, as is the top level's routing between blocks.
+- The divider's margin under mismatch comes from one recorded run of 10 samples at slow,
+  not from a row.
 - The model reads 0.4% low at code 0 because its core bench holds the tank's common mode
   still (doc/model.rst); this is inside the 1% row and not corrected.
 - A one-LSB code change passes 6.8 LSB beyond its target while the bank's units switch.

@@ -11,7 +11,8 @@ cut's single varactor, was reviewed from the specification and the plan alone wi
 one-cell benches of the kit's devices (U1 to U5). A review of the loop, the drawn core and
 the model after a full sign-off, with mode changes run that no bench made, found G1 to G7,
 M1 to M4 and N1. The plan of the mode changes that answer them was then reviewed from the
-specification alone, with one-device runs of the kit (T1 to T10). The table keeps the
+specification alone, with one-device runs of the kit (T1 to T10). Drawing the sense block
+and the divider gave D1 to D4, read from their extractions. The table keeps the
 failing case, its severity, the fix and the run that covers it. Figures up to U5 are
 from the schematic; later ones (the crossings, the loop's edges) are from the extracted
 core. The runs are named by their bench and corner.
@@ -469,3 +470,40 @@ core. The runs are named by their bench and corner.
        in the datasheet; EN tied to VDD is not a supported power-up, and the datasheet says
        so. DIVOUT's frequency is valid once the bank has settled, as after a code change.
      - powerup bench at slow and fast
+   * - D1
+     - The 10 pF coupling capacitor as one 82 um cap_cmim exceeds the kit's largest MIM
+       (MIM.g, 5625 um2), so the sense block could not be drawn as planned.
+     - serious
+     - Two 58 um halves in parallel, 10.1 pF together. The planted coupling fault now
+       shrinks both halves.
+     - DRC of signoff/sense.toml; fault small_sense_coupling on row sensor_shift
+   * - D2
+     - The drawn sensor switch's finger strips couple SENSP to sense_side, so the electrode
+       moves the TEST-mode frequency by 4.8 MHz from 0 to 200 fF at tt, SCODE 7, against
+       2.4 MHz on the schematic (tran bench with TEST high, sense block extracted).
+     - minor
+     - Straps rebuilt so drains and sources face each other on Metal1 only (19.6 fF, from
+       45 fF). The rest is an offset of the TEST-mode frequency that the sequencer's step
+       judgement does not see; the datasheet states it.
+     - sense_block.test_electrode_ff (5.8 fF at every corner, printed); testmode bench on
+       the model's TEST-mode table from the extractions
+   * - D3
+     - The divider's frequency margin had never been measured, and its first drawing
+       coupled master1p to slave1n by 4.2 fF and loaded master1p 0.8 fF more than
+       master1n.
+     - minor
+     - Lanes and feeds moved apart and the master's tracks reordered (1.7 fF, and 0.16 fF
+       between the outputs). The drawn divider divides up to 2.17 times the highest tank
+       frequency at slow, at the tank's smallest amplitude, and 10 mismatch samples at slow
+       keep 2.10.
+     - row divider_margin of signoff/divider.toml at every corner; the recorded mismatch run
+   * - D4
+     - The sensor path's wiring resistance is not in a capacitance-only extraction, and
+       the whole-circuit benches cannot afford the extraction with resistance (63 s
+       against 44 s for one tran run at tt).
+     - minor
+     - The block's own row judges the path on the extraction with resistance (7.73 ohm at
+       tt, 10.25 at slow, 0.46 to 0.58 ohm of it wiring), and the whole-circuit benches
+       simulate the capacitance-only extraction, which reads the code 7 frequency 0.02%
+       higher.
+     - row sensor_path_resistance of signoff/sense.toml at every corner

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name
-the run that showed them; all are schematic simulations.
+the run that showed them, and whether it simulated the schematic or the extracted layout.
 
 Tank resistance above the plan
 ------------------------------
@@ -383,3 +383,56 @@ EN low and power-up
   too. The split that counts them (0.625 and 0.39 pF on mid, 0.893 pF and 85 fF on set)
   leaves 0.65%.
 
+Drawn sense block
+-----------------
+
+- The 10 pF coupling capacitor was one 82 um cap_cmim, 6724 um2 of MIM, and the kit's DRC
+  deck refused it under MIM.g, which allows at most 5625 um2 in one MIM. It is now two
+  58 um halves in parallel on one Metal5 bottom plate, 10.1 pF together, and the planted
+  coupling fault shrinks both halves to 20 um. Found in the first DRC run of the block.
+- The first strap of the sensor switch stacked Metal2 to Metal4 on every finger strip and
+  covered each half of the device with Metal5. It put 45 fF between SENSP and sense_side,
+  through which the electrode reaches the tank while the switch is off in TEST mode. The
+  drains now rise on Metal2 into a Metal3 to Metal5 plate over the device and the sources
+  run on Metal1 into a bus under it, so drains and sources face each other on Metal1 only.
+  The coupling is 19.6 fF, and the wiring adds 0.46 to 0.58 ohm at 2.5 GHz (sense_block
+  bench, extracted layout with and without its wiring resistance).
+- Adjacent Metal3 columns and Metal2 tracks coupled refb to switch_gate by 8 fF and refa
+  to restore_bias by 9 fF. The columns and tracks are now ordered so that refa, VDD and
+  refb run side by side and switch_gate lies beside VSS, which leaves under 0.5 fF between
+  the reference channels and the switch gate (extraction).
+- The extraction with wiring resistance keeps the switch's 39 MOS fingers apart, each on
+  its own pieces of net, and a whole-circuit run at tt, code 7 took 63 s against 44 s with
+  the capacitance-only extraction, whose fingers merge (tran bench, all three blocks
+  extracted, one machine). The code 7 frequency differs by 0.02% (2.5161 against
+  2.5166 GHz), so the whole-circuit benches simulate the capacitance-only extraction and
+  the block's own row judges the sensor path with its wiring resistance.
+
+- The two planted sense faults are redrawn side by side, and the second build stopped in
+  the kit's PCell library with FileNotFoundError on /tmp/SVaricap_code_pre.py: the library
+  writes and removes that one file while it loads, and the first build had removed it
+  (`signoff run signoff/tultank.toml --only faults`). The drawing helpers now load the
+  library with a temporary folder of their own.
+
+Drawn divider
+-------------
+
+- The 2% long loads of stages 1 and 3 (6.324 um and 15.606 um) were not on the kit's 5 nm
+  grid, and the kit's DRC deck reported every layer of those rppd PCells as off grid in the
+  first DRC of the drawn divider. They are now 6.325 um and 15.605 um, 2.02% and 1.99%
+  longer than their p loads.
+- The first divider bench wrote its checks as ``(level_high > 0.9 * vdd)``. ngspice's
+  control language read ``>`` as output redirection, wrote files named ``0.9`` and ``0)``
+  into the run folder, and every frequency failed (fmax 0 at tt, schematic). The deck now
+  uses ``gt`` and ``lt``.
+- In the first drawn divider the Metal4 lanes between master and slave lay 0.6 um apart,
+  and each slave's outputs ran to the next stage on Metal5 lines 0.6 um apart. The
+  extraction coupled master1p to slave1n by 4.2 fF and slave1p to slave1n by 5.5 fF,
+  against about 2.5 fF of each node to the substrate. The crossed lanes now lie 1.6 um from
+  the straight ones and the feeds 2 um apart, which brings the couplings to 1.7 fF and
+  2.4 fF.
+- In each master's gate channel the p output's hold track lay next to both tracks that
+  carry the slave's outputs and the n output's next to neither, so master1p carried
+  8.97 fF of wiring and master1n 8.16 fF (extraction). The master now places its n
+  output's track next to the input that crosses over from the p side, and the two outputs
+  differ by 0.16 fF.

@@ -256,7 +256,7 @@ Results
 
 Each figure below is from one run of the files as committed with this note. The testbench
 played the model's TEST-mode frequencies (tultank/model_test_mode.json, written by
-`make test-table` on the extracted core).
+`make test-table` on the extractions of the three drawn blocks).
 
 .. list-table::
    :header-rows: 1

@@ -88,7 +88,7 @@ def test_fixed_part_is_the_sum_of_the_blocks(monkeypatch):
     plain = lossless_tank()
     loaded = lossless_tank()
     for band in loaded.bands:
-        band.loads["div"] = Shunt(20e-15, 0.0)
+        band.loads["divider"] = Shunt(20e-15, 0.0)
     assert sum(loaded.fixed(0).values()) - sum(plain.fixed(0).values()) == pytest.approx(20e-15, rel=1e-6)
     for code in (0, 15):
         total = 1.02e-12 + 15 * 50e-15 + code * 10e-15 + 300e-15
@@ -160,8 +160,8 @@ def test_loads_bench_takes_the_top_level_apart(monkeypatch):
     body = text[text.index(".subckt tultank_loads"):text.index(".ends tultank_loads")]
     assert "tultank_core" not in body and "tultank_sense" not in body
     assert "tankp_amplitude tankn_amplitude ct_amplitude" in body
-    assert "tankp_div tankn_div" in body and "ct_head" in body
-    for probe in ("vprobe_amplitude_p tankp", "vprobe_div_n tankn", "vprobe_head_ct ct", "vprobe_wiring_ct ct"):
+    assert "tankp_divider tankn_divider" in body and "ct_head" in body
+    for probe in ("vprobe_amplitude_p tankp", "vprobe_divider_n tankn", "vprobe_head_ct ct", "vprobe_wiring_ct ct"):
         assert probe in text
     # a block that loads the tank without a probe of its own cannot be measured
     extra = cells.replace(".ends tultank\n", "xextra tankp tankn vss tultank_pair\n.ends tultank\n", 1)

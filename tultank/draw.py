@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -8,7 +9,16 @@ os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
 sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes and removes one fixed file in the temporary folder while it loads, so two
+# drawing scripts that start together (planted faults rebuilt side by side) can remove each other's. Each
+# load therefore gets a temporary folder of its own.
+with tempfile.TemporaryDirectory(prefix="tultank-pycell-") as private:
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
 
 SPICE = ROOT / "spice"
 LAYOUT = ROOT / "build" / "layout"

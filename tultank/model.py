@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LIMITS = ROOT / "signoff" / "tultank.limits.toml"
 CONFIG = ROOT / "signoff" / "tultank.toml"
-EXTRACTED = ROOT / "build" / "layout" / "tultank_core.spice"
+DRAWN = ("tultank_core", "tultank_sense", "tultank_divider")  # blocks with an extraction from make layout
 KIT = "ihp-sg13g2"
 
 # BENCH PARTS
@@ -435,7 +435,7 @@ def probe_admittance(columns, probe, frequency):
 
 # The blocks of the top level that load the tank and CT, once the core and the sense block are taken out.
 # Every element that is not a block instance (wire load estimates) counts as wiring.
-TANK_LOADS = ("amplitude", "div", "wiring")
+TANK_LOADS = ("amplitude", "divider", "wiring")
 CENTRE_LOADS = ("amplitude", "head", "wiring")
 BENCHED_ELSEWHERE = ("tultank_core", "tultank_sense")
 
@@ -854,10 +854,15 @@ def header(corner):
 
 
 def local_netlist():
-    """The extracted core where it has been built, else the core's schematic."""
-    if EXTRACTED.is_file():
-        return EXTRACTED.read_text(), f"extracted core ({EXTRACTED.relative_to(ROOT)})"
-    return "", "schematic core (spice/tultank_core.sp; run make layout for the extracted one)"
+    """The extractions of the drawn blocks where they have been built; the other blocks come from their schematics."""
+    paths = [ROOT / "build" / "layout" / f"{cell}.spice" for cell in DRAWN]
+    built = [path for path in paths if path.is_file()]
+    if not built:
+        return "", "schematics (run make layout for the extracted blocks)"
+    which = ", ".join(str(path.relative_to(ROOT)) for path in built)
+    if len(built) < len(paths):
+        which += ", with the other drawn blocks from their schematics (run make layout)"
+    return "\n".join(path.read_text() for path in built), f"extractions {which}"
 
 
 def capacitance(text):

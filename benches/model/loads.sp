@@ -32,11 +32,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(tankp) v(tankn) v(ct) i(vprobe_amplitude_p) i(vprobe_amplitude_n) i(vprobe_amplitude_ct)
-+ i(vprobe_div_p) i(vprobe_div_n) i(vprobe_head_ct)
++ i(vprobe_divider_p) i(vprobe_divider_n) i(vprobe_head_ct)
 + i(vprobe_wiring_p) i(vprobe_wiring_n) i(vprobe_wiring_ct)
 tran 2p 6n 2n 2p
 wrdata loads.txt v(tankp) v(tankn) v(ct) i(vprobe_amplitude_p) i(vprobe_amplitude_n)
-+ i(vprobe_amplitude_ct) i(vprobe_div_p) i(vprobe_div_n) i(vprobe_head_ct)
++ i(vprobe_amplitude_ct) i(vprobe_divider_p) i(vprobe_divider_n) i(vprobe_head_ct)
 + i(vprobe_wiring_p) i(vprobe_wiring_n) i(vprobe_wiring_ct)
 .endc
 .end

@@ -38,14 +38,23 @@ while the integrator catches up.
                  +-------- tank nodes --------+---------------+
                  |  [core: pair, bank of 4 bits and 15 unit cells, drivers, rhigh strings]
  CODE, SCODE, TEST --> [drivers]
-                 +--> [div8: AC-coupled CML /2 /2 /2] --> [c2c] --> DIVOUT
+                 +--> [divider: AC-coupled CML /2 /2 /2, CML-to-CMOS buffer] --> DIVOUT
 ```
 
-The core (pair, bank, drivers and strings) is drawn by `tultank/layout.py` in
-mirror-symmetric halves, with the units of each bit in common-centroid order and shorted
-dummy units at both ends. Every bench simulates the core from its extracted layout.
+Three blocks are drawn, each by a short script from its schematic's sizes with the
+helpers of `tultank/draw.py`. The core (pair, bank, drivers and strings, `tultank/layout.py`)
+is drawn in mirror-symmetric halves, with the units of each bit in common-centroid order
+and shorted dummy units at both ends. The sense block (`tultank/layout_sense.py`) keeps
+the sensor path short and wide on the top metals, and the divider with its buffer
+(`tultank/layout_divider.py`) draws every latch mirror-symmetric with matched clock and
+data routes. Every whole-circuit bench simulates the three from their extractions; the
+head, amplitude loop and bias are schematics with estimated wire loads.
 
 ![Drawn core](doc/core_layout.png)
+
+![Drawn sense block](doc/sense_layout.png)
+
+![Drawn divider and buffer](doc/divider_layout.png)
 
 ## Results
 
@@ -99,8 +108,12 @@ inside the sequencer's 2.56 us wait. The frequency model (`doc/model.rst`) predi
 code from block benches, with no fit to a whole-circuit run. The sequencer
 (`doc/sequencer.rst`) passes its testbench, its reset test, the kit's stock OpenROAD flow
 and a mixed-signal run in which its RTL drives the transistor circuit through d_cosim. The
-drawn core passes the kit's DRC and LVS (`signoff run signoff/core.toml`) and the
-project's LU.b and wide-metal spacing measurement (`make rules`). The crossings of the
+three drawn blocks pass the kit's DRC and LVS (`signoff run` of signoff/core.toml,
+sense.toml and divider.toml) and the project's LU.b and wide-metal spacing measurement
+(`make rules`). The sense block holds the sensor path's series resistance at 2.5 GHz to
+10.25 ohm at worst (slow) against 20, and the divider divides 2.17 times the highest tank
+frequency at the tank's smallest amplitude at worst (slow) against 1.2, with its
+self-oscillation at 3.96 to 4.92 GHz (datasheet). The crossings of the
 rated ranges are in `doc/crossings.rst`, and nothing stands in `signoff/pending`.
 
 ## Set-up
@@ -109,8 +122,8 @@ The kit, ngspice, Magic, netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts
 (`FLOW_HOME`) and `signoff` come with the machine (`PDK_ROOT` names the kit). Every make
 target builds the project's own Python environment in build/venv from `requirements.txt`
 on first use (numpy and scipy, pytest, cocotb, matplotlib for the datasheet's plots, and
-klayout with psutil for the kit's PCells), and every analog bench first draws the core and
-extracts it, so a fresh clone needs nothing else.
+klayout with psutil for the kit's PCells), and every analog bench first draws the three
+blocks and extracts them, so a fresh clone needs nothing else.
 
 ```
 make tran CORNER=tt CODE=7 CSENS=100f   # the whole circuit: frequency, amplitude, supply current
@@ -144,9 +157,10 @@ core of an 8-core machine.
 | `make pushing`, `make supplystep` | Frequency pushing and a 50 mV supply step at tt (not run by CI) | 2, 4 min |
 | `make -j5 crossings` | The crossing bench at the nine crossings of the rated ranges in `benches/crossings.toml` (not run by CI) | 12 min |
 | `make cosim` | Builds the sequencer for the mixed-signal bench (`signoff sim signoff/tultank.toml cosim` runs it, 4 min) | seconds |
-| `make layout` | Draws the core (build/layout/tultank_core.gds) and writes the project's netlist of its extraction | 30 s |
-| `make rules` | The project's own measurement of the kit's LU.b and wide-metal spacing rules on the drawn core | 1 min |
-| `make picture` | Rewrites `doc/core_layout.png` from the drawn core | seconds |
+| `make layout` | Draws the core, the sense block and the divider (build/layout/*.gds) and writes the project's netlists of their extractions | 1 min |
+| `make rules` | The project's own measurement of the kit's LU.b and wide-metal spacing rules on each drawn block | 1 min |
+| `make picture` | Rewrites the three layout pictures in `doc/` from the drawn blocks | seconds |
+| `signoff run signoff/sense.toml`, `signoff run signoff/divider.toml` | A drawn block on its own: DRC, LVS, extraction and its row (the sensor path's series resistance; the divider's input sensitivity at every corner) | 10 s, 1 min |
 | `make testmode` | The sequencer's cocotb testbench on Icarus around the model's TEST-mode frequencies: failures and codes checked | 1 min |
 | `make reset` | The sequencer's reset test in Icarus: outputs unknown after reset | seconds |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block | 11 min |
@@ -162,11 +176,14 @@ core of an 8-core machine.
 `signoff run signoff/core.toml` checks the drawn core: the kit's DRC deck, LVS against
 `spice/tultank_core.sp`, the extraction, and the core's own rows, and it plants the layout
 fault in tests/faults (each pair transistor's gate routed to its own drain) and requires LVS
-to catch it. `signoff run signoff/tultank.toml` simulates every bench at every corner on the
-extracted core and holds each figure to the specification's limits and to the project's
-own rows. It plants the circuit faults (the sensor switch drawn at 15 um instead of 120 um,
-and the sensor path's coupling capacitor drawn at 28 um instead of 82 um, which the model
-reads), which the sensor-shift row must catch, and the logic fault (the sequencer's
+to catch it. `signoff run signoff/sense.toml` and `signoff/divider.toml` do the same for the
+sense block and the divider with their own rows. `signoff run signoff/tultank.toml`
+simulates every bench at every corner on the three extractions and holds each figure to
+the specification's limits and to the project's own rows. It plants the circuit faults (the
+sensor switch drawn at 15 um instead of 120 um, and the sensor path's two coupling
+capacitor halves drawn at 20 um instead of 58 um, which the model reads), redraws and
+extracts the sense block from the patched schematic, and the sensor-shift row must catch
+both, and the logic fault (the sequencer's
 settling wait sized at the slowest tester clock), which the testmode bench must catch.
 While anything stands in `signoff/pending` the verdict is at best SIGNOFF OPEN, which is
 not a sign-off.
@@ -208,10 +225,10 @@ the step correction, and the whole-circuit decks use KLU.
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block; `tultank.sp` is the top level |
-| `benches/` | ngspice decks, one a bench, `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load, `core.sp` for the core alone, and `crossings.toml` with the crossing corners, `codestep.toml` and `supply.toml` for the records outside CI; `benches/model` holds the model's cell benches, and `cosim_seq.sv` the wrapper that loads the sequencer into the mixed-signal bench |
-| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `model.py`, the frequency model and its phase-noise estimate, with `model_test_mode.json` that it generates; `testmode.py`, the sequencer's arithmetic and the TEST-mode model file reader for its testbench; `layout.py`, which draws the core; `extracted.py`, which turns Magic's netlist of it into the one the benches simulate; `rules.py`, the kit-rule measurement |
-| `signoff/` | The sign-off configurations of tultank and of the drawn core, the copy of the locked limits and the pending list |
+| `benches/` | ngspice decks, one a bench, `parts.inc` with the bench inductor, electrode, reference current, logic drivers and DIVOUT load, `core.sp`, `sense_block.sp` and `divider.sp` for the drawn blocks alone, and `crossings.toml` with the crossing corners, `codestep.toml` and `supply.toml` for the records outside CI; `benches/model` holds the model's cell benches, and `cosim_seq.sv` the wrapper that loads the sequencer into the mixed-signal bench |
+| `tultank/` | `freq.py`, the frequency extractor that turns the decks' waveforms into figures; `model.py`, the frequency model and its phase-noise estimate, with `model_test_mode.json` that it generates; `testmode.py`, the sequencer's arithmetic and the TEST-mode model file reader for its testbench; `draw.py`, the drawing helpers, and `layout.py`, `layout_sense.py` and `layout_divider.py`, which draw the three blocks; `extracted.py`, which turns Magic's netlists of them into the ones the benches simulate; `rules.py`, the kit-rule measurement |
+| `signoff/` | The sign-off configurations of tultank and of the three drawn blocks, the copy of the locked limits and the pending list |
 | `rtl/` | `tultank_seq.sv`, the test-mode sequencer |
 | `flow/` | The sequencer's flow configuration, constraints and the script that runs the stock flow and reads its figures |
 | `tests/` | Tests; `tests/cases` holds the waveforms they read and the generators of those and of the small test layouts, `tests/faults` the planted faults, `tests/testmode` the sequencer's testbench and `tests/reset` its reset test |
-| `doc/` | The datasheet with its plots and their generator, design review, design failures, the time-step study, the crossing record, the model and its records, the sequencer and the layout picture with its generator |
+| `doc/` | The datasheet with its plots and their generator, design review, design failures, the time-step study, the crossing record, the model and its records, the sequencer and the layout pictures with their generator |
