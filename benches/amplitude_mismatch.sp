@@ -10,8 +10,9 @@ option numdgt=8
 
 * RUN LENGTH
 * As in the bank bench, the loop settles by about 40 ns at slow, code 15, and the last 21 ns are kept.
+* At 24 ps the ten samples read within 0.7 mV of their 16 ps amplitudes.
 save v(tankp) v(tankn)
-tran 16p 55n 34n 16p
+tran 24p 55n 34n 24p
 wrdata mismatch.txt v(tankp) v(tankn)
 .endc
 .end

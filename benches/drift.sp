@@ -8,16 +8,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* STEP
+* Both frequencies are corrected for the trapezoidal step by the extractor. At 24 ps, fast, the drift
+* read 0.0998% against 0.1006% at 16 ps.
 option temp=-20
 save v(tankp) v(tankn)
-tran 16p 45n 24n 16p
+tran 24p 45n 24n 24p
 wrdata drift_cold.txt v(tankp) v(tankn)
 destroy all
 
 reset
 option temp=85
 save v(tankp) v(tankn)
-tran 16p 45n 24n 16p
+tran 24p 45n 24n 24p
 wrdata drift_hot.txt v(tankp) v(tankn)
 .endc
 .end

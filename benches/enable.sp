@@ -21,7 +21,10 @@ set nets = ( v(tankp) v(tankn) v(en)
 + v(xdut.xcore.g3) v(xdut.xcore.xb3_1.channelp) v(xdut.xcore.xb3_1.channeln) v(xdut.xcore.xb3_2.channelp) v(xdut.xcore.xb3_2.channeln) v(xdut.xcore.xb3_3.channelp) v(xdut.xcore.xb3_3.channeln) v(xdut.xcore.xb3_4.channelp) v(xdut.xcore.xb3_4.channeln)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 save $nets v(xdut.xamplitude.release) v(xdut.xamplitude.delay) v(xdut.control)
-tran 16p 120n 0 16p
+* STEP
+* At 24 ps, fast, the peak ratio read 1.1099 against 1.1088 at 16 ps, the restart t90 4.45 against
+* 4.43 ns and the varactor peak the same to 0.1 mV.
+tran 24p 120n 0 24p
 wrdata enable.txt $nets
 wrdata enable_loop.txt v(xdut.xamplitude.release) v(xdut.xamplitude.delay) v(xdut.control)
 .endc

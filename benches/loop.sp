@@ -27,6 +27,8 @@ set nets = ( v(tankp) v(tankn) v(mark) v(test)
 * STEP
 * The loop's figures are amplitudes and voltages, which read the same at 16 ps as at 8 ps
 * (532.3 against 532.4 mV at tt, code 7), at two thirds of the time. Its frequencies read 0.3 to 0.4% low.
+* The overshoot, a difference of two amplitudes, moves with the step: at fast it read 3.67% at 8 ps,
+* 4.91% at 16 ps and 6.26% at 24 ps, so the 16 ps figure reads high and the loop stays at 16 ps.
 
 * CODE 0, THEN TEST RISES
 * TEST at SCODE 0 takes the most current. Every edge is followed by 100 ns or more, and the

@@ -14,7 +14,8 @@ set nets = ( v(tankp) v(tankn)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 
 * RUN LENGTH
-* Amplitudes and times read the same at a 16 ps step as at 8 ps, and the varactor peak is fitted
+* Amplitudes and times read the same at a 16 ps step as at 8 ps. At 24 ps, fast, t90 read 10.62
+* against 10.56 ns at 16 ps and the varactor peak the same to 0.1 mV. The varactor peak is fitted
 * between samples by the extractor.
 foreach code 0 15
   foreach sensor 100f 200f
@@ -22,7 +23,7 @@ foreach code 0 15
     alterparam csens = $sensor
     reset
     save $nets i(vct)
-    tran 16p 70n 0 16p
+    tran 24p 70n 0 24p
     wrdata start_c{$code}_{$sensor}.txt $nets
     wrdata start_head_c{$code}_{$sensor}.txt i(vct)
     destroy all
@@ -35,7 +36,7 @@ alterparam code = 0
 alterparam csens = 0
 reset
 save $nets i(vct)
-tran 16p 70n 0 16p
+tran 24p 70n 0 24p
 wrdata start_c0_0.txt $nets
 wrdata start_head_c0_0.txt i(vct)
 destroy all

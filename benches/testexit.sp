@@ -20,7 +20,9 @@ set nets = ( v(tankp) v(tankn) v(divout) v(test) v(xdut.xsense.refa) v(xdut.xsen
 * 20 ns before the edge. The run goes on for 120 ns after the edge.
 * CODE equals SCODE, so only the sense block changes mode. A TEST exit with CODE different from
 * SCODE is a code change, whose settling the code-change runs (make codestep) record.
-* The amplitudes and voltages read the same at 16 ps as at 8 ps.
+* The amplitudes and voltages read the same at 16 ps as at 8 ps. At 24 ps, fast, every amplitude read
+* within 0.5 mV of 16 ps, the DIVOUT periods within 0.004 tank periods, the reference channel within
+* 2.5 mV and the varactor peak within 0.3 mV.
 foreach code 0 15
   foreach sensor 0 200f
     alterparam code = $code
@@ -30,7 +32,7 @@ foreach code 0 15
     reset
     alter @vtest[pwl] = [ 0 $&high 65n $&high 65.1n 0 ]
     save $nets
-    tran 16p 186n 0 16p
+    tran 24p 186n 0 24p
     wrdata exit_c{$code}_{$sensor}.txt $nets
     destroy all
   end

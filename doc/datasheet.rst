@@ -91,8 +91,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the `signoff run signoff/tultank.toml` of a clean-clone
-`.ci/run` of commit 1f38852, with the core simulated from its extracted layout and the
-other blocks from their schematics. Every tank frequency is corrected for the trapezoidal
+`.ci/run` of commit 394c1ab, with the core, the sense block and the divider simulated from
+their extracted layouts (capacitance extractions) and the head, amplitude loop and bias
+from their schematics. Every tank frequency is corrected for the trapezoidal
 time step (doc/step_study.rst). Minimum and maximum are
 over the three corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA,
 worst-case R and C) and fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Typical is tt.
@@ -110,43 +111,43 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - Limit
      - Run (figure)
    * - Tank frequency, code 0 (GHz)
-     - 2.826
-     - 2.880
-     - 2.938
+     - 2.815
+     - 2.869
+     - 2.925
      - at least 2.60
      - bank.f_code0_ghz
    * - Tank frequency, code 15 (GHz)
-     - 2.166
-     - 2.244
-     - 2.330
+     - 2.161
+     - 2.238
+     - 2.324
      - at most 2.40
      - bank.f_code15_ghz
    * - Tank frequency, code 7, whole circuit (GHz)
-     - 2.454
-     - 2.525
-     - 2.602
+     - 2.446
+     - 2.517
+     - 2.593
      - 2.40 to 2.60 at tt
      - tran.f_ghz
    * - Highest tank frequency, code 0, no sensor (GHz)
-     - 2.911
-     - 2.970
-     - 3.033
+     - 2.899
+     - 2.958
+     - 3.019
      -
      - bank.f_open_ghz
    * - Worst step DNL, codes 0 to 15 (LSB)
-     - 0.0034
-     - 0.0034
-     - 0.0044
+     - 0.0039
+     - 0.0039
+     - 0.0040
      - at most 0.5
      - bank.dnl_worst_lsb
    * - Shift from 100 to 200 fF at code 7 (MHz)
-     - 50.4
-     - 54.8
-     - 59.4
+     - 50.0
+     - 54.3
+     - 58.9
      - at least 45
      - sense.shift_mhz
    * - Differential peak amplitude, every code, 0 to 200 fF and TEST mode, lowest (mV)
-     - 466
+     - 465
      - 527
      - 587
      - at least 400
@@ -158,44 +159,44 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      -
      - bank.amp_max_mv
    * - Largest varactor terminal-pair voltage, bank (V)
-     - 1.254
-     - 1.373
+     - 1.253
+     - 1.374
      - 1.505
      - at most 1.6
      - bank.varactor_peak_v
    * - Largest varactor terminal-pair voltage, start-up (V)
-     - 1.264
-     - 1.419
+     - 1.263
+     - 1.418
      - 1.558
      - at most 1.6
      - startup.varactor_peak_v
    * - Enable to 90% amplitude (ns)
-     - 10.5
+     - 10.6
      - 14.5
      - 23.3
      - at most 50
      - startup.t90_ns
    * - Amplitude loop overshoot after a load step (%)
-     - 2.83
-     - 2.83
-     - 5.39
+     - 2.50
+     - 3.17
+     - 4.91
      - at most 20
      - loop.overshoot_pct
    * - Lowest amplitude after TEST rises and the load steps (mV)
-     - 194
-     - 238
-     - 345
+     - 198
+     - 249
+     - 366
      -
      - loop.amp_min_edges_mv
    * - Highest amplitude after TEST rises and the load steps (mV)
-     - 551
-     - 581
-     - 610
+     - 576
+     - 576
+     - 609
      -
      - loop.amp_max_edges_mv
    * - Largest varactor terminal-pair voltage, loop bench (V)
-     - 1.251
-     - 1.401
+     - 1.250
+     - 1.400
      - 1.541
      - at most 1.6
      - loop.varactor_peak_v
@@ -212,116 +213,118 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - at least 7.5
      - testexit.divout_period_min
    * - Longest DIVOUT period through the TEST fall (tank periods)
-     - 8.16
+     - 8.15
      - 8.22
-     - 8.26
+     - 8.25
      - at most 8.5
      - testexit.divout_period_max
    * - Lowest reference switch channel after TEST falls (V)
+     - -0.218
+     - -0.182
      - -0.176
-     - -0.173
-     - -0.137
      - at least -0.3
      - testexit.ref_channel_min_v
    * - Largest varactor terminal-pair voltage, TEST exit (V)
      - 1.265
      - 1.386
-     - 1.534
+     - 1.535
      - at most 1.6
      - testexit.varactor_peak_v
    * - Peak after 5 ns of EN low, over the settled amplitude
      - 1.101
-     - 1.146
-     - 1.146
+     - 1.143
+     - 1.143
      - at most 1.2
      - enable.peak_ratio
    * - Largest varactor terminal-pair voltage, EN low and restart (V)
-     - 1.264
-     - 1.419
+     - 1.263
+     - 1.418
      - 1.558
      - at most 1.6
      - enable.varactor_peak_v
    * - Tank over DIVOUT frequency, lowest
-     - 7.99969
-     - 7.99981
-     - 7.99989
+     - 7.99967
+     - 7.99985
+     - 7.99992
      - at least 7.99
      - bank.ratio_min
    * - Tank over DIVOUT frequency, highest
-     - 8.00002
-     - 8.00002
-     - 8.00006
+     - 7.99998
+     - 7.99998
+     - 8.00079
      - at most 8.01
      - bank.ratio_max
    * - DIVOUT, code 0, no sensor (MHz)
-     - 363.8
-     - 371.3
-     - 379.1
+     - 362.4
+     - 369.7
+     - 377.4
      -
      - bank.divout_max_mhz
    * - Supply current, code 7 (mA)
-     - 4.05
-     - 4.62
-     - 5.41
+     - 4.06
+     - 4.63
+     - 5.42
      -
      - tran.current_ma
    * - Supply power, code 7 (mW)
-     - 4.37
-     - 5.54
-     - 7.15
+     - 4.38
+     - 5.56
+     - 7.16
      - at most 12 at tt
      - tran.power_mw
    * - Frequency drift from -20 to 85 C, code 7 (%)
-     - 0.051
-     - 0.060
-     - 0.100
+     - 0.054
+     - 0.062
+     - 0.101
      - at most 2 (stretch)
      - drift.drift_pct
    * - DC across the electrode, SENSP against SENSN, code 7 (mV)
-     - -405
-     - -316
-     - -245
+     - -407
+     - -317
+     - -243
      -
      - sense.electrode_dc_mv
    * - TEST mode, SCODE 0 (GHz)
-     - 2.816
-     - 2.890
-     - 2.974
+     - 2.806
+     - 2.879
+     - 2.962
      -
      - bank.f_t0_ghz
    * - TEST mode, SCODE 15 (GHz)
-     - 2.160
-     - 2.248
-     - 2.348
+     - 2.155
+     - 2.242
+     - 2.341
      -
      - bank.f_t15_ghz
    * - Model error against the transistors, codes 0 to 15 (%)
-     - 0.396
-     - 0.417
-     - 0.421
+     - 0.189
+     - 0.212
+     - 0.228
      - at most 1
      - model.err_pct
    * - Step 7 to 8 under mismatch, 20 samples at tt (LSB)
-     - -0.0039
+     - -0.0035
      -
      - 0.0065
      - -0.5 to 0.5
      - step78.dnl_lsb
    * - Amplitude at slow, code 15, 200 fF, 10 mismatch samples (mV)
-     - 445.4
+     - 445.3
      -
-     - 487.2
+     - 486.9
      - at least 400
      - amplitude_mismatch.amp_mv
    * - Power-up, 90% amplitude from EN 30 ns after the supply (ns)
      - 12.6
      -
-     - 36.5
+     - 36.3
      - at most 50
      - powerup.t90_ns
 
-DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 379.7 MHz
-(doc/crossings.rst). The sequencer's flow constrains DIVOUT 10% above that, at 417.5 MHz.
+DIVOUT is highest at the crossing of ff, 1.32 V and -20 C with no sensor, at 378.0 MHz on
+the three extractions (doc/crossings.rst). The sequencer's flow constrains DIVOUT at
+417.5 MHz, set 10% above an earlier reading of that crossing (379.5 MHz, core alone drawn);
+it stays 10.4% above the 378.0 MHz of the three extractions and is kept.
 
 Divider input sensitivity
 -------------------------
@@ -417,11 +420,14 @@ Mode changes
 
 Every mode change below was run from the state that the macro really leaves, an operating
 point in the old mode held until its biases settled, and judged once a settled check
-passed. The figures come from the extracted core with the other blocks as schematics.
+passed. The figures of power-up, EN low and TEST come from that clean-clone run, on the
+three extractions. The longer records (EN low for 20 and 300 ns, the code changes, the
+supply step and the TEST exit with CODE different from SCODE) ran outside CI on commit
+bc330e8, with the core alone drawn.
 
 - Power-up. EN must stay low until 30 ns after VDD has reached its rated range. The
   powerup bench ramps VDD, the IREF source and the logic inputs from 0 V in 5 ns and raises
-  EN 30 ns later; the tank then reaches 90% of its amplitude in 36.5 ns at slow and
+  EN 30 ns later; the tank then reaches 90% of its amplitude in 36.3 ns at slow and
   12.6 ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
   the bias shorts the head's gate filter until the head carries its current, and the set
   point's holds are split between VDD and VSS, so both follow the ramp. EN tied to VDD is
@@ -429,19 +435,19 @@ passed. The figures come from the extracted core with the other blocks as schema
   as after a code change (below).
 - EN low while running. EN low clears the loop's release latch and timer at once, so a
   restart is held like a first start. After 5 ns of EN low the envelope peaks at
-  1.146 times its settled value at worst (enable.peak_ratio, against 1.2), with every
+  1.143 times its settled value at worst (enable.peak_ratio, against 1.2), with every
   varactor pair at 1.558 V or less. After 20 and 300 ns of EN low at fast, code 0 with
   no sensor, the peaks are 1.200 and 1.224 times, the latter being the first start-up's
   own overshoot there (733.9 against 599.5 mV), and the tank reaches 90% within 4.3 ns
   (copies of the enable deck).
 - TEST rising. The reference path's bias settles after TEST rises, and in that time the
-  amplitude dips to 194 mV at worst (loop.amp_min_edges_mv) before the loop restores
+  amplitude dips to 198 mV at worst (loop.amp_min_edges_mv) before the loop restores
   it. The sequencer waits 2.56 us after TEST rises.
 - TEST falling. The sensor switch's channel is held at VDD/10 in both modes, and the
   reference switch opens over a few tank cycles with its channels held off the junctions.
   From 50 ns after the fall the amplitude stays at 468 mV or more
-  (testexit.amp_min_mv), every DIVOUT period lies within 7.68 to 8.26 tank periods,
-  so no cycle is lost or added, and the reference channels stay at -0.176 V or above.
+  (testexit.amp_min_mv), every DIVOUT period lies within 7.68 to 8.25 tank periods,
+  so no cycle is lost or added, and the reference channels stay at -0.218 V or above.
 - Code change. The bank's units switch through their rhigh strings. A one-LSB change
   (7 to 8) settles to within 0.1 LSB in 577 ns at slow and 345 ns at fast, and a change
   from 0 to 15 or back within 789 ns at slow and 403 ns at fast, all inside the sequencer's

@@ -436,3 +436,17 @@ Drawn divider
   8.97 fF of wiring and master1n 8.16 fF (extraction). The master now places its n
   output's track next to the input that crosses over from the p side, and the two outputs
   differ by 0.16 fF.
+
+CI time on the three extractions
+--------------------------------
+
+- With the sense block and the divider drawn, the clean-clone CI of commit 394c1ab ended
+  SIGNOFF PASS but took 30.9 minutes on 8 cores and 185.5 CPU-minutes, against aims of 30
+  and 150. The extractions add capacitors (2993 in the three blocks), the tran bench at tt
+  took 42.5 CPU-s against 37.7 s with the core alone drawn, and every whole-circuit run
+  keeps to its maximum step, so CPU time follows step and length. Three changes, none to
+  a circuit or a limit: the extraction's parallel capacitors between one pair of nets are
+  merged into one (661 remain; tran at tt 38.2 s, the same figures), the benches whose
+  figures read alike at 24 ps run there (doc/step_study.rst, section "A 24 ps step on the
+  three extractions"), and the kit's DRC of the routed sequencer runs its tables in one
+  process (528 CPU-s against 854 s, the same result).

@@ -123,7 +123,7 @@ Agreement with the transistors
 The command bench ``model`` in ``signoff/tultank.toml`` runs the block benches, then the
 whole circuit at codes 0 to 15 with 100 fF, each from its own operating point, on the
 extracted core. A 10 mA kick of 90 ps starts each run near the loop's set point. The
-whole-circuit deck (``whole.sp``) runs 26 ns at a 16 ps trapezoidal step and is read over
+whole-circuit deck (``whole.sp``) runs 26 ns at a 24 ps trapezoidal step and is read over
 its last 20 periods. The extractor refuses a window whose period or envelope drifts
 between its halves, and the slowest case (slow, code 15) passes from 22 ns. The printout
 of the command line takes the step and the length from that deck.
@@ -138,13 +138,14 @@ well: at tt the correction is 0.175% at code 0 and 0.106% at code 15. As a check
 0 and 15 at tt were run at 4 ps and 8 ps (30 ns runs, one each). The raw readings differ
 by 0.132% and 0.080%, and the corrected ones agree within 0.001% (2.88522 against
 2.88520 GHz, 2.24604 against 2.24603 GHz). The bench also prints the error against the
-uncorrected reading (``err_uncorrected_pct``). The table below comes from runs at 8 ps.
-At 16 ps, where the correction is about four times larger, the slow corner gave err_pct
-0.421% against 0.414% at 8 ps, for 214 CPU-s of the bench against 326 s
-(``signoff sim signoff/tultank.toml model --corner slow``, with every block as now
-committed), so the deck now runs at 16 ps.
+uncorrected reading (``err_uncorrected_pct``). The figures of this paragraph come from
+runs at 8 ps with the core alone drawn. At 16 ps, where the correction is about four
+times larger, the slow corner gave err_pct 0.421% against 0.414% at 8 ps, for 214 CPU-s of the bench against 326 s
+(``signoff sim signoff/tultank.toml model --corner slow``, with every block as committed
+then), so the deck ran at 16 ps. On the three extractions, at fast, 24 ps gave err_pct
+0.190% against 0.189% at 16 ps (doc/step_study.rst), and the deck now runs at 24 ps.
 
-.. list-table:: Agreement and the figures behind it, extracted core, ``signoff sim signoff/tultank.toml model --corner CORNER --out build/signoff/model_CORNER``
+.. list-table:: Agreement and the figures behind it, the three extractions, from the clean-clone ``.ci/run`` of commit 394c1ab (``signoff sim signoff/tultank.toml model --corner CORNER`` reruns one)
    :header-rows: 1
 
    * - Figure
@@ -152,41 +153,41 @@ committed), so the deck now runs at 16 ps.
      - slow
      - fast
    * - err_pct (%), worst of codes 0 to 15
-     - 0.414
-     - 0.414
-     - 0.391
+     - 0.212
+     - 0.228
+     - 0.189
    * - Code with the worst error, and its signed error (%)
-     - 0, -0.414
-     - 0, -0.414
-     - 0, -0.391
+     - 0, -0.212
+     - 0, -0.228
+     - 2, -0.189
    * - Signed error at code 15 (%)
-     - -0.322
-     - -0.316
-     - -0.307
+     - -0.197
+     - -0.202
+     - -0.173
    * - Worst error against the uncorrected reading (%)
-     - 0.240
-     - 0.246
-     - 0.209
+     - 0.375
+     - 0.377
+     - 0.360
    * - Code 0, transistors corrected and model (GHz)
-     - 2.88536, 2.87341
-     - 2.83067, 2.81896
-     - 2.94316, 2.93166
+     - 2.86947, 2.86338
+     - 2.81619, 2.80977
+     - 2.92604, 2.92058
    * - Code 15, transistors corrected and model (GHz)
-     - 2.24607, 2.23882
-     - 2.16829, 2.16145
-     - 2.33267, 2.32549
-   * - Step correction, codes 0 and 15 (%)
-     - 0.175, 0.106
-     - 0.168, 0.099
-     - 0.182, 0.114
+     - 2.23829, 2.23387
+     - 2.16149, 2.15712
+     - 2.32379, 2.31977
+   * - Step correction at 16 ps, codes 0 and 15 (%)
+     - 0.589, 0.417
+     - 0.606, 0.392
+     - 0.547, 0.435
    * - Model level and run common mode, code 0 (V)
-     - 0.432, 0.436
-     - 0.497, 0.513
-     - 0.391, 0.385
+     - 0.433, 0.439
+     - 0.498, 0.515
+     - 0.392, 0.386
    * - Fixed part at code 0 (fF)
-     - 318.8
-     - 321.0
-     - 318.3
+     - 328.8
+     - 330.7
+     - 328.7
    * - Unit step, drawn core (fF)
      - 64.73
      - 72.70
@@ -196,41 +197,45 @@ committed), so the deck now runs at 16 ps.
      - 0.077
      - 0.062
    * - Sensor path resistance (ohm)
-     - 7.56
-     - 10.18
-     - 7.07
+     - 7.19
+     - 9.85
+     - 6.63
    * - Model shift at code 7, 100 to 200 fF (MHz)
-     - 55.4
-     - 51.1
-     - 59.9
+     - 55.2
+     - 51.0
+     - 59.7
    * - pn_1m_dbc (dBc/Hz), estimate
-     - -118.4
+     - -118.3
      - -118.4
      - -117.9
    * - Tank Q and parallel resistance (ohm), code 7
-     - 7.79, 266
-     - 7.69, 254
-     - 7.70, 274
+     - 7.71, 263
+     - 7.62, 251
+     - 7.62, 270
    * - Head current at the operating point (mA)
-     - 2.51
-     - 2.31
-     - 2.89
+     - 2.56
+     - 2.36
+     - 2.95
    * - Noise factor (total over the tank's own noise)
      - 3.64
-     - 3.56
+     - 3.57
      - 3.77
    * - CPU of the bench (s), its ngspice runs
-     - 353
-     - 316
-     - 336
+     - 337
+     - 329
+     - 371
 
-The slow and fast runs used the netlists of spice/ as committed, apart from comment
-edits. The tt run used the amplitude loop with its EN reset and the bias block as edited
-at that time (``git diff --stat spice/``: tultank_amplitude.sp and tultank_bias.sp).
+The sensor path resistance in this table is the model's own sense bench on the sense
+block's capacitance extraction, whose switches and resistors are the schematic's; the
+sense block's row (signoff/sense.toml) reads it on the extraction with its wiring
+resistance.
 
-The model reads low at every code and corner, by about 0.4% at code 0 and 0.31% at code
-15. A run of the whole circuit at tt, code 0, with a zero-volt probe in every tank pin of
-every block, shows where. The detector, the divider and the wiring carry what their
+On the three extractions the model reads low at every code and corner, by 0.19 to 0.23%.
+With the core alone drawn and the sense block and divider as schematics with estimated
+wire loads (the clean-clone run of commit 1f38852), it read low by about 0.4% at code 0
+and 0.31% at code 15. A study made then, with the core alone drawn, shows where; it was
+not repeated on the three extractions. A run of the whole circuit at tt, code 0, with a
+zero-volt probe in every tank pin of every block, showed it. The detector, the divider and the wiring carry what their
 benches say (8.0, 13.3 and 20.0 fF), and the core carries 1117 fF against 1126 fF on its
 bench, once the 8 ps step is allowed for. The core bench holds the tank's common mode
 still, while in the oscillator it carries a 9.6 mV ripple at twice the frequency and a
@@ -302,7 +307,7 @@ Records
 These records are too long for CI and come from the model alone. ``make model-records``
 writes them to ``build/model/records.rst``.
 
-Made by ``python -m tultank.model --records`` on the extracted core (build/layout/tultank_core.spice), with spice/ as in the tt run above.
+Made by ``python -m tultank.model --records`` on the extractions build/layout/tultank_core.spice, build/layout/tultank_sense.spice, build/layout/tultank_divider.spice.
 
 .. list-table:: Worst step DNL (LSB) against the sensor, and the 7-to-8 step's one-sigma spread from unit mismatch
    :header-rows: 1
@@ -315,25 +320,25 @@ Made by ``python -m tultank.model --records`` on the extracted core (build/layou
      - 200 fF
      - Sigma, 7 to 8
    * - tt
-     - +0.0044
      - +0.0043
      - +0.0042
+     - +0.0041
      - +0.0040
-     - +0.0039
+     - +0.0038
      - 0.0042
    * - slow
-     - +0.0050
      - +0.0049
-     - +0.0047
+     - +0.0048
      - +0.0046
+     - +0.0045
      - +0.0043
      - 0.0041
    * - fast
-     - +0.0037
      - +0.0036
      - +0.0035
+     - +0.0034
      - +0.0033
-     - +0.0032
+     - +0.0031
      - 0.0042
 
 .. list-table:: Frequency (GHz) against code and sensor, tt
@@ -346,101 +351,101 @@ Made by ``python -m tultank.model --records`` on the extracted core (build/layou
      - 150 fF
      - 200 fF
    * - 0
-     - 2.9650
-     - 2.9177
-     - 2.8734
-     - 2.8319
-     - 2.7928
+     - 2.9544
+     - 2.9074
+     - 2.8634
+     - 2.8220
+     - 2.7832
    * - 1
-     - 2.8996
-     - 2.8552
-     - 2.8136
-     - 2.7745
-     - 2.7377
+     - 2.8896
+     - 2.8455
+     - 2.8041
+     - 2.7652
+     - 2.7286
    * - 2
-     - 2.8382
-     - 2.7965
-     - 2.7573
-     - 2.7204
-     - 2.6857
+     - 2.8288
+     - 2.7874
+     - 2.7484
+     - 2.7117
+     - 2.6770
    * - 3
-     - 2.7805
-     - 2.7413
-     - 2.7043
-     - 2.6694
-     - 2.6365
+     - 2.7717
+     - 2.7326
+     - 2.6958
+     - 2.6611
+     - 2.6283
    * - 4
-     - 2.7262
-     - 2.6891
-     - 2.6542
-     - 2.6211
-     - 2.5899
+     - 2.7178
+     - 2.6810
+     - 2.6461
+     - 2.6132
+     - 2.5821
    * - 5
-     - 2.6749
-     - 2.6398
-     - 2.6067
-     - 2.5753
-     - 2.5456
+     - 2.6670
+     - 2.6321
+     - 2.5991
+     - 2.5678
+     - 2.5382
    * - 6
-     - 2.6264
-     - 2.5931
-     - 2.5617
-     - 2.5318
-     - 2.5036
+     - 2.6189
+     - 2.5858
+     - 2.5544
+     - 2.5247
+     - 2.4965
    * - 7
-     - 2.5804
-     - 2.5488
-     - 2.5189
-     - 2.4905
-     - 2.4635
+     - 2.5732
+     - 2.5418
+     - 2.5119
+     - 2.4836
+     - 2.4567
    * - 8
-     - 2.5367
-     - 2.5066
-     - 2.4781
-     - 2.4510
-     - 2.4253
+     - 2.5299
+     - 2.4999
+     - 2.4715
+     - 2.4445
+     - 2.4188
    * - 9
-     - 2.4951
-     - 2.4665
-     - 2.4393
-     - 2.4134
-     - 2.3887
+     - 2.4886
+     - 2.4601
+     - 2.4329
+     - 2.4071
+     - 2.3826
    * - 10
-     - 2.4555
-     - 2.4282
-     - 2.4022
-     - 2.3774
-     - 2.3538
+     - 2.4493
+     - 2.4220
+     - 2.3961
+     - 2.3714
+     - 2.3479
    * - 11
-     - 2.4177
-     - 2.3916
-     - 2.3667
-     - 2.3430
-     - 2.3203
+     - 2.4117
+     - 2.3857
+     - 2.3609
+     - 2.3372
+     - 2.3146
    * - 12
-     - 2.3816
-     - 2.3565
-     - 2.3327
-     - 2.3100
-     - 2.2883
+     - 2.3758
+     - 2.3509
+     - 2.3271
+     - 2.3044
+     - 2.2828
    * - 13
-     - 2.3470
-     - 2.3230
-     - 2.3001
-     - 2.2783
-     - 2.2574
+     - 2.3415
+     - 2.3176
+     - 2.2948
+     - 2.2730
+     - 2.2522
    * - 14
-     - 2.3138
-     - 2.2908
-     - 2.2689
-     - 2.2479
-     - 2.2278
+     - 2.3086
+     - 2.2856
+     - 2.2637
+     - 2.2428
+     - 2.2227
    * - 15
-     - 2.2820
-     - 2.2599
-     - 2.2388
-     - 2.2186
-     - 2.1993
+     - 2.2770
+     - 2.2549
+     - 2.2339
+     - 2.2137
+     - 2.1944
 
 .. list-table:: Frequency (GHz) against code and sensor, slow
    :header-rows: 1
@@ -452,101 +457,101 @@ Made by ``python -m tultank.model --records`` on the extracted core (build/layou
      - 150 fF
      - 200 fF
    * - 0
-     - 2.9055
-     - 2.8609
-     - 2.8190
-     - 2.7796
-     - 2.7427
+     - 2.8958
+     - 2.8514
+     - 2.8098
+     - 2.7706
+     - 2.7338
    * - 1
-     - 2.8364
-     - 2.7948
-     - 2.7556
-     - 2.7188
-     - 2.6841
+     - 2.8274
+     - 2.7859
+     - 2.7470
+     - 2.7103
+     - 2.6757
    * - 2
-     - 2.7720
-     - 2.7330
-     - 2.6963
-     - 2.6617
-     - 2.6291
+     - 2.7635
+     - 2.7247
+     - 2.6882
+     - 2.6537
+     - 2.6212
    * - 3
-     - 2.7117
-     - 2.6751
-     - 2.6406
-     - 2.6080
-     - 2.5772
+     - 2.7037
+     - 2.6673
+     - 2.6330
+     - 2.6005
+     - 2.5698
    * - 4
-     - 2.6552
-     - 2.6207
-     - 2.5882
-     - 2.5575
-     - 2.5284
+     - 2.6476
+     - 2.6134
+     - 2.5810
+     - 2.5504
+     - 2.5213
    * - 5
-     - 2.6020
-     - 2.5695
-     - 2.5388
-     - 2.5097
-     - 2.4821
+     - 2.5949
+     - 2.5626
+     - 2.5320
+     - 2.5030
+     - 2.4755
    * - 6
-     - 2.5518
-     - 2.5212
-     - 2.4921
-     - 2.4645
-     - 2.4383
-   * - 7
-     - 2.5044
-     - 2.4754
-     - 2.4478
-     - 2.4216
-     - 2.3967
-   * - 8
-     - 2.4596
+     - 2.5451
+     - 2.5146
+     - 2.4856
+     - 2.4581
      - 2.4320
-     - 2.4058
-     - 2.3809
-     - 2.3572
+   * - 7
+     - 2.4980
+     - 2.4691
+     - 2.4416
+     - 2.4155
+     - 2.3907
+   * - 8
+     - 2.4535
+     - 2.4260
+     - 2.3999
+     - 2.3751
+     - 2.3514
    * - 9
-     - 2.4170
-     - 2.3908
-     - 2.3659
-     - 2.3421
-     - 2.3195
+     - 2.4112
+     - 2.3851
+     - 2.3603
+     - 2.3366
+     - 2.3140
    * - 10
-     - 2.3765
-     - 2.3516
-     - 2.3278
-     - 2.3052
-     - 2.2835
+     - 2.3710
+     - 2.3462
+     - 2.3225
+     - 2.2999
+     - 2.2783
    * - 11
-     - 2.3380
-     - 2.3142
-     - 2.2915
-     - 2.2699
-     - 2.2492
+     - 2.3327
+     - 2.3090
+     - 2.2864
+     - 2.2648
+     - 2.2442
    * - 12
-     - 2.3012
-     - 2.2785
-     - 2.2568
-     - 2.2361
-     - 2.2163
+     - 2.2962
+     - 2.2736
+     - 2.2519
+     - 2.2313
+     - 2.2115
    * - 13
-     - 2.2662
-     - 2.2444
-     - 2.2237
-     - 2.2038
-     - 2.1848
+     - 2.2614
+     - 2.2397
+     - 2.2190
+     - 2.1992
+     - 2.1802
    * - 14
-     - 2.2326
-     - 2.2118
-     - 2.1919
-     - 2.1729
-     - 2.1546
+     - 2.2280
+     - 2.2073
+     - 2.1874
+     - 2.1684
+     - 2.1502
    * - 15
-     - 2.2005
-     - 2.1805
-     - 2.1615
-     - 2.1432
-     - 2.1256
+     - 2.1961
+     - 2.1762
+     - 2.1571
+     - 2.1389
+     - 2.1213
 
 .. list-table:: Frequency (GHz) against code and sensor, fast
    :header-rows: 1
@@ -558,101 +563,101 @@ Made by ``python -m tultank.model --records`` on the extracted core (build/layou
      - 150 fF
      - 200 fF
    * - 0
-     - 3.0284
-     - 2.9784
-     - 2.9317
-     - 2.8880
-     - 2.8470
+     - 3.0167
+     - 2.9670
+     - 2.9206
+     - 2.8771
+     - 2.8364
    * - 1
-     - 2.9672
-     - 2.9200
-     - 2.8759
-     - 2.8346
-     - 2.7958
+     - 2.9561
+     - 2.9093
+     - 2.8654
+     - 2.8243
+     - 2.7856
    * - 2
-     - 2.9095
-     - 2.8649
-     - 2.8232
-     - 2.7840
-     - 2.7471
+     - 2.8990
+     - 2.8547
+     - 2.8132
+     - 2.7742
+     - 2.7375
    * - 3
-     - 2.8550
-     - 2.8128
-     - 2.7732
-     - 2.7360
-     - 2.7010
+     - 2.8450
+     - 2.8031
+     - 2.7638
+     - 2.7267
+     - 2.6918
    * - 4
-     - 2.8034
-     - 2.7634
-     - 2.7258
-     - 2.6904
-     - 2.6570
+     - 2.7940
+     - 2.7542
+     - 2.7168
+     - 2.6816
+     - 2.6483
    * - 5
-     - 2.7545
-     - 2.7165
-     - 2.6807
-     - 2.6470
-     - 2.6151
+     - 2.7455
+     - 2.7078
+     - 2.6722
+     - 2.6386
+     - 2.6068
    * - 6
-     - 2.7081
-     - 2.6719
-     - 2.6378
-     - 2.6056
-     - 2.5752
+     - 2.6995
+     - 2.6636
+     - 2.6296
+     - 2.5975
+     - 2.5672
    * - 7
-     - 2.6639
-     - 2.6294
-     - 2.5969
-     - 2.5661
-     - 2.5370
+     - 2.6557
+     - 2.6214
+     - 2.5890
+     - 2.5584
+     - 2.5293
    * - 8
-     - 2.6218
-     - 2.5889
-     - 2.5578
-     - 2.5283
-     - 2.5004
+     - 2.6140
+     - 2.5812
+     - 2.5502
+     - 2.5209
+     - 2.4931
    * - 9
-     - 2.5816
-     - 2.5501
-     - 2.5203
-     - 2.4921
-     - 2.4653
+     - 2.5741
+     - 2.5428
+     - 2.5131
+     - 2.4850
+     - 2.4583
    * - 10
-     - 2.5431
-     - 2.5130
-     - 2.4845
-     - 2.4574
-     - 2.4317
+     - 2.5360
+     - 2.5060
+     - 2.4776
+     - 2.4506
+     - 2.4249
    * - 11
-     - 2.5064
-     - 2.4775
-     - 2.4501
-     - 2.4241
-     - 2.3994
+     - 2.4995
+     - 2.4708
+     - 2.4435
+     - 2.4175
+     - 2.3929
    * - 12
-     - 2.4711
-     - 2.4434
-     - 2.4171
-     - 2.3921
-     - 2.3683
-   * - 13
-     - 2.4373
+     - 2.4645
+     - 2.4369
      - 2.4107
-     - 2.3854
-     - 2.3613
-     - 2.3384
-   * - 14
-     - 2.4048
+     - 2.3858
+     - 2.3620
+   * - 13
+     - 2.4310
+     - 2.4045
      - 2.3792
-     - 2.3549
-     - 2.3317
-     - 2.3096
-   * - 15
-     - 2.3736
+     - 2.3552
+     - 2.3324
+   * - 14
+     - 2.3987
+     - 2.3732
      - 2.3490
-     - 2.3255
-     - 2.3031
-     - 2.2818
+     - 2.3258
+     - 2.3038
+   * - 15
+     - 2.3677
+     - 2.3432
+     - 2.3198
+     - 2.2975
+     - 2.2762
 
 .. list-table:: Shift (MHz) from 100 fF to 200 fF of sensor
    :header-rows: 1
@@ -662,69 +667,69 @@ Made by ``python -m tultank.model --records`` on the extracted core (build/layou
      - slow
      - fast
    * - 0
-     - 80.6
-     - 76.3
-     - 84.6
-   * - 1
+     - 80.2
      - 75.9
-     - 71.5
-     - 80.1
+     - 84.2
+   * - 1
+     - 75.6
+     - 71.2
+     - 79.8
    * - 2
-     - 71.7
-     - 67.2
-     - 76.0
+     - 71.4
+     - 67.0
+     - 75.7
    * - 3
-     - 67.8
-     - 63.4
-     - 72.3
+     - 67.6
+     - 63.2
+     - 72.0
    * - 4
-     - 64.3
-     - 59.9
-     - 68.8
+     - 64.1
+     - 59.7
+     - 68.5
    * - 5
-     - 61.1
-     - 56.7
-     - 65.6
+     - 60.9
+     - 56.5
+     - 65.4
    * - 6
-     - 58.1
-     - 53.8
-     - 62.6
+     - 57.9
+     - 53.6
+     - 62.4
    * - 7
-     - 55.4
-     - 51.1
-     - 59.9
+     - 55.2
+     - 51.0
+     - 59.7
    * - 8
-     - 52.8
-     - 48.6
-     - 57.4
+     - 52.7
+     - 48.5
+     - 57.2
    * - 9
-     - 50.5
-     - 46.4
-     - 55.0
-   * - 10
-     - 48.3
-     - 44.3
-     - 52.8
-   * - 11
+     - 50.4
      - 46.3
-     - 42.3
-     - 50.7
+     - 54.8
+   * - 10
+     - 48.2
+     - 44.2
+     - 52.7
+   * - 11
+     - 46.2
+     - 42.2
+     - 50.6
    * - 12
      - 44.4
      - 40.5
-     - 48.8
+     - 48.7
    * - 13
-     - 42.7
+     - 42.6
      - 38.8
-     - 47.0
+     - 46.9
    * - 14
      - 41.0
-     - 37.3
-     - 45.3
+     - 37.2
+     - 45.2
    * - 15
      - 39.5
      - 35.8
-     - 43.7
+     - 43.6
 
 Commands
 --------

@@ -184,7 +184,89 @@ bench prints is the one at a vanishing step. The same four runs, corrected, agre
 
 The corrected step DNL reads 0.00034 LSB at 8 ps and 0.00022 LSB at 16 ps. The model's
 transistor runs showed the same agreement between 4 and 8 ps (doc/model.rst). The bank,
-sense, drift and step78 benches and the model's transistor runs therefore run at 16 ps,
-and the tran bench at 8 ps. DIVOUT is timed against the simulated tank, so the divider
+sense, drift and step78 benches and the model's transistor runs therefore ran at 16 ps,
+and the tran bench at 8 ps; all but the loop bench now run at 24 ps (section "A 24 ps
+step on the three extractions"). DIVOUT is timed against the simulated tank, so the divider
 ratio and the DIVOUT periods use the uncorrected frequency. The correction assumes the
 trapezoidal rule, which every transient bench uses.
+
+A 24 ps step on the three extractions
+-------------------------------------
+
+With the sense block and the divider drawn, the clean-clone CI of commit 394c1ab took
+185.5 CPU-minutes against an aim of 150, and the runs of every bench kept to their maximum
+step (a 45 ns bank run at 16 ps wrote 1438 points where 1312 steps span its window). The
+benches whose figures are corrected frequencies, amplitudes, times and voltages were run
+once more at 24 ps, at fast, where the tank is fastest and the step matters most, and
+compared with their 16 ps figures of that CI run (`signoff sim`, one bench at a time, on
+the three extractions with their parallel capacitors merged; step78 and
+amplitude_mismatch with all their samples).
+
+.. list-table:: 24 ps against 16 ps, fast unless named
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - 16 ps
+     - 24 ps
+   * - bank
+     - corrected frequency, codes 0 to 15, worst change
+     -
+     - within 0.004%
+   * - bank
+     - worst step DNL (LSB)
+     - 0.0040
+     - 0.0043
+   * - bank
+     - smallest amplitude (mV), varactor peak (V)
+     - 586.6, 1.5052
+     - 585.4, 1.5052
+   * - testexit
+     - lowest amplitude (mV), DIVOUT periods (tank periods)
+     - 580.9, 7.684 to 8.149
+     - 580.4, 7.684 to 8.145
+   * - testexit
+     - reference channel (V), varactor peak (V)
+     - -0.1764, 1.5346
+     - -0.1739, 1.5349
+   * - startup
+     - t90 (ns), varactor peak (V)
+     - 10.56, 1.5577
+     - 10.62, 1.5577
+   * - enable
+     - peak ratio, restart t90 (ns)
+     - 1.1088, 4.43
+     - 1.1099, 4.45
+   * - powerup
+     - t90 (ns)
+     - 12.63
+     - 12.68
+   * - sense
+     - shift (MHz)
+     - 58.92
+     - 58.89
+   * - drift
+     - drift (%)
+     - 0.1006
+     - 0.0998
+   * - step78 (tt, 20 samples)
+     - DNL range (LSB)
+     - -0.0035 to 0.0065
+     - -0.0039 to 0.0070
+   * - amplitude_mismatch (slow, 10 samples)
+     - lowest amplitude (mV)
+     - 445.3
+     - 445.1
+   * - model
+     - err_pct (%), corrected code 0 frequency (GHz)
+     - 0.189, 2.92604
+     - 0.190, 2.92600
+   * - loop
+     - overshoot (%), c0 in, c0 out, c15 in, c15 out
+     - 4.34, 4.91, 1.50, 2.77
+     - 4.63, 5.51, 1.42, 6.26
+
+These benches now run at 24 ps, all but the loop. The loop's overshoot is the difference
+of two amplitudes a few percent apart and moved by up to 3.5 points; at 8 ps it read 2.50,
+3.67, 1.20 and 1.80%, so the 16 ps figure that the loop bench keeps reads high by up to
+1.2 points (fast). The tran bench stays at 8 ps.

@@ -78,8 +78,10 @@ def main():
     # Density is left out: it is judged on the whole chip after fill, not on one block.
     drc = work / "drc"
     drc.mkdir()
+    # One process runs every table: split four ways, each table loads the layout in a process of its own,
+    # and the same checks took 854 s of CPU against 528 s in one (483 s of wall time against 403 s).
     run([sys.executable, str(drc_script), f"--path={results / '6_final.gds'}", f"--topcell={DESIGN}",
-         f"--run_dir={drc}", "--mp=4", "--no_density"], work / "drc.log", cwd=drc)
+         f"--run_dir={drc}", "--mp=1", "--no_density"], work / "drc.log", cwd=drc)
     databases = list(drc.glob("*.lyrdb"))
     if len(databases) != 1:
         fail(f"expected one DRC result database in {drc}, found {len(databases)}")

@@ -27,11 +27,30 @@ def test_fingers_merge_into_the_schematic_device():
     assert "a b vss vss sg13_lv_nmos w=4u l=0.13u ng=2" in text
 
 
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            name, a, b, value = line.split()
+            assert (a, b) not in found
+            found[(a, b)] = float(value)
+    return found
+
+
 def test_small_couplings_go_to_ground():
-    text, _, _ = extracted.mend(NETLIST)
-    assert "Cw0 a b 6.5e-15" in text
-    assert "Cw1a a vss 2e-16" in text and "Cw1b g vss 2e-16" in text
-    assert "Cw2 a vss 9.7e-14" in text
+    caps = capacitors(extracted.mend(NETLIST)[0])
+    assert caps[("a", "b")] == 6.5e-15
+    assert caps[("g", "vss")] == 2e-16
+    assert abs(caps[("a", "vss")] - (9.7e-14 + 2e-16)) < 1e-22
+    assert len(caps) == 3
+
+
+def test_parallel_capacitors_become_one():
+    netlist = NETLIST.replace("Cw2 a vss 9.7e-14", "Cw2 a vss 9.7e-14\nCw3 vss a 3e-15\nCw4 b a 1e-15\nCw5 a a 1e-15")
+    caps = capacitors(extracted.mend(netlist)[0])
+    assert abs(caps[("a", "vss")] - (9.7e-14 + 2e-16 + 3e-15)) < 1e-22
+    assert abs(caps[("a", "b")] - 7.5e-15) < 1e-22
+    assert ("a", "a") not in caps and len(caps) == 3
 
 
 def test_inner_nets_take_hierarchical_names():

@@ -75,14 +75,25 @@ def mend(text, hierarchy=()):
         inner = re.compile(r"(?<![\w.])(" + "|".join(sorted(map(re.escape, hierarchy), key=len, reverse=True)) + r")_(?=\w)")
         text = inner.sub(r"\1.", text)
 
-    kept, groups, order = [], {}, []
+    kept, groups, order, capacitance = [], {}, [], {}
     for line in text.splitlines():
         coupling = CAPACITOR.match(line)
-        if coupling and not {coupling[2], coupling[3]} & set(SUPPLIES) and number(coupling[4]) < SMALL_COUPLING:
-            # Couplings under 0.5 fF go to ground at both ends. There are about 700 of them in tultank_core,
-            # and the transient of the whole circuit then runs a third faster for 0.04% of frequency at code 0.
-            kept.append(f"{coupling[1]}a {coupling[2]} {SUPPLIES[0]} {coupling[4]}")
-            kept.append(f"{coupling[1]}b {coupling[3]} {SUPPLIES[0]} {coupling[4]}")
+        if coupling:
+            ends, value = (coupling[2], coupling[3]), number(coupling[4])
+            if not set(ends) & set(SUPPLIES) and value < SMALL_COUPLING:
+                # Couplings under 0.5 fF go to ground at both ends. There are about 700 of them in
+                # tultank_core, and the transient of the whole circuit then runs a third faster for 0.04% of
+                # frequency at code 0.
+                ends = ((ends[0], SUPPLIES[0]), (ends[1], SUPPLIES[0]))
+            else:
+                ends = (ends,)
+            # Magic writes a net pair's capacitance in several parallel parts (53 from S3 to VSS in
+            # tultank_core). One capacitor a pair is the same circuit, and the tran bench at tt on the
+            # three drawn blocks then took 38.2 s of CPU against 42.5 s and printed the same figures.
+            for pair in ends:
+                pair = tuple(sorted(pair))
+                if pair[0] != pair[1]:
+                    capacitance[pair] = capacitance.get(pair, 0.0) + value
             continue
         match = DEVICE.match(line)
         if not match:
@@ -101,8 +112,9 @@ def mend(text, hierarchy=()):
         drain, gate, source, bulk, model, params = merge(groups[key])
         words = " ".join(f"{name}={value}" for name, value in params.items())
         devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {words}")
+    capacitors = [f"C{index} {pair[0]} {pair[1]} {value:.9g}" for index, (pair, value) in enumerate(capacitance.items())]
     end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
-    lines = kept[:end] + devices + kept[end:]
+    lines = kept[:end] + devices + capacitors + kept[end:]
     if lines and lines[0].startswith("*"):
         lines[0] += ", MOS fingers merged by tultank.extracted"
     fingers = sum(len(group) for group in groups.values())
@@ -110,7 +122,7 @@ def mend(text, hierarchy=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="merge the MOS fingers of an extracted netlist and mend their junctions")
+    parser = argparse.ArgumentParser(description="merge the MOS fingers and the parallel capacitors of an extracted netlist and mend their junctions")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--schematic", type=Path, help="the cell's schematic, to restore its inner net names")

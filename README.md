@@ -58,47 +58,53 @@ head, amplitude loop and bias are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1f38852, whose
-`signoff run signoff/tultank.toml` simulated every bench at every corner on the extracted
-core (`make layout`), with the other blocks from their schematics, and ended SIGNOFF PASS.
+Every figure below comes from the clean-clone `.ci/run` of commit 394c1ab, whose
+`signoff run signoff/tultank.toml` simulated every bench at every corner on the
+extractions of the three drawn blocks (`make layout`: the core, the sense block and the
+divider with its buffer, each as its capacitance extraction), with the head, amplitude
+loop and bias from their schematics, and ended SIGNOFF PASS. The two rows of the drawn
+blocks alone come from `signoff run` of signoff/sense.toml (on the sense block's
+extraction with its wiring resistance) and signoff/divider.toml in the same run.
 Corners: tt (1.2 V, 27 C, 50 uA), slow (ss, 1.08 V, -20 C, 45 uA, worst-case R and C) and
 fast (ff, 1.32 V, 85 C, 55 uA, best-case R and C). Every tank frequency is corrected for
-the trapezoidal time step (doc/step_study.rst). Every limit is met. The EN-restart peak
-(enable.peak_ratio) comes from the clean-clone run of commit 5722443, which reads it with
-the fitted peak reader; the sampled reading of the earlier run was lower by under 0.001.
+the trapezoidal time step (doc/step_study.rst). Every limit is met.
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
-| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.880 | 2.826 | 2.938 | bank.f_code0_ghz |
-| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.244 | 2.166 | 2.330 | bank.f_code15_ghz |
-| Worst step DNL (LSB) | at most 0.5 | 0.0034 | 0.0044 | 0.0041 | bank.dnl_worst_lsb |
-| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 527 | 466 | 587 | bank.amp_min_mv |
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.869 | 2.815 | 2.925 | bank.f_code0_ghz |
+| Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.238 | 2.161 | 2.324 | bank.f_code15_ghz |
+| Worst step DNL (LSB) | at most 0.5 | 0.0039 | 0.0039 | 0.0040 | bank.dnl_worst_lsb |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 527 | 465 | 587 | bank.amp_min_mv |
 | Largest amplitude over the 26 bank runs (mV) |  | 547 | 487 | 610 | bank.amp_max_mv |
-| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.373 | 1.254 | 1.505 | bank.varactor_peak_v |
-| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99981 | 7.99969 | 7.99989 | bank.ratio_min |
-| Divider ratio, highest of 26 runs | at most 8.01 | 8.00002 | 8.00006 | 8.00005 | bank.ratio_max |
-| DIVOUT at code 0, no sensor (MHz) |  | 371.3 | 363.8 | 379.1 | bank.divout_max_mhz |
-| Shift for 100 fF at code 7 (MHz) | at least 45 | 54.8 | 50.4 | 59.4 | sense.shift_mhz |
-| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -316 | -405 | -245 | sense.electrode_dc_mv |
-| Enable to 90% amplitude (ns) | at most 50 | 14.5 | 23.3 | 10.5 | startup.t90_ns |
-| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.419 | 1.264 | 1.558 | startup.varactor_peak_v |
-| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 2.83 | 2.89 | 5.39 | loop.overshoot_pct |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.374 | 1.253 | 1.505 | bank.varactor_peak_v |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99985 | 7.99967 | 7.99992 | bank.ratio_min |
+| Divider ratio, highest of 26 runs | at most 8.01 | 7.99998 | 8.00079 | 8.00005 | bank.ratio_max |
+| DIVOUT at code 0, no sensor (MHz) |  | 369.7 | 362.4 | 377.4 | bank.divout_max_mhz |
+| Shift for 100 fF at code 7 (MHz) | at least 45 | 54.3 | 50.0 | 58.9 | sense.shift_mhz |
+| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -317 | -407 | -243 | sense.electrode_dc_mv |
+| Enable to 90% amplitude (ns) | at most 50 | 14.5 | 23.3 | 10.6 | startup.t90_ns |
+| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.418 | 1.263 | 1.558 | startup.varactor_peak_v |
+| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 3.17 | 2.50 | 4.91 | loop.overshoot_pct |
 | Lowest amplitude from 50 ns after TEST falls (mV) | at least 400 | 524 | 468 | 581 | testexit.amp_min_mv |
-| Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.22 | 7.82 to 8.26 | 7.68 to 8.16 | testexit.divout_period_min, divout_period_max |
-| Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.173 | -0.176 | -0.137 | testexit.ref_channel_min_v |
-| Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.265 | 1.534 | testexit.varactor_peak_v |
-| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.146 | 1.101 | 1.113 | enable.peak_ratio (see below) |
-| Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.419 | 1.264 | 1.558 | enable.varactor_peak_v |
-| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.525 | 2.454 | 2.602 | tran.f_ghz |
+| Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.22 | 7.82 to 8.25 | 7.68 to 8.15 | testexit.divout_period_min, divout_period_max |
+| Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.182 | -0.218 | -0.176 | testexit.ref_channel_min_v |
+| Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.265 | 1.535 | testexit.varactor_peak_v |
+| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.143 | 1.101 | 1.109 | enable.peak_ratio |
+| Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.418 | 1.263 | 1.558 | enable.varactor_peak_v |
+| Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.517 | 2.446 | 2.593 | tran.f_ghz |
 | Code 7 amplitude (mV) |  | 532 | 473 | 591 | tran.amp_mv |
-| Code 7 divider ratio | 7.99 to 8.01 | 7.99992 | 7.99987 | 8.00002 | tran.ratio |
-| Supply power (mW) | at most 12 at tt | 5.54 | 4.37 | 7.15 | tran.power_mw |
-| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.060 | 0.051 | 0.100 | drift.drift_pct |
-| Model error against the transistors, codes 0 to 15 (%) | at most 1 | 0.417 | 0.421 | 0.396 | model.err_pct |
+| Code 7 divider ratio | 7.99 to 8.01 | 7.99993 | 7.99988 | 7.99996 | tran.ratio |
+| Supply power (mW) | at most 12 at tt | 5.56 | 4.38 | 7.16 | tran.power_mw |
+| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.062 | 0.054 | 0.101 | drift.drift_pct |
+| Model error against the transistors, codes 0 to 15 (%) | at most 1 | 0.212 | 0.228 | 0.189 | model.err_pct |
 | Phase noise at 1 MHz, code 7, estimate (dBc/Hz) | at most -105 (stretch) | -118.3 | -118.4 | -117.9 | model.pn_1m_dbc |
-| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0039 to 0.0065 | | | step78.dnl_lsb |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0035 to 0.0065 | | | step78.dnl_lsb |
 | Amplitude at code 15, 200 fF, 10 mismatch samples (mV) | at least 400 | | 445 (lowest) | | amplitude_mismatch.amp_mv |
-| Power-up, EN 30 ns after a 5 ns supply ramp, to 90% amplitude (ns) | at most 50 | | 36.5 | 12.6 | powerup.t90_ns |
+| Power-up, EN 30 ns after a 5 ns supply ramp, to 90% amplitude (ns) | at most 50 | | 36.3 | 12.6 | powerup.t90_ns |
+| Sensor path series resistance at 2.5 GHz, TANKP to SENSP, TEST low (ohm) | at most 20 | 7.73 | 10.25 | 7.18 | sense_block.r_series_ohm (signoff/sense.toml) |
+| Divider: highest input frequency divided by 8 at the tank's smallest amplitude (GHz) |  | 6.85 | 6.29 | 7.16 | divider.fmax_ghz (signoff/divider.toml) |
+| Divider margin over the highest tank frequency | at least 1.2 | 2.31 | 2.17 | 2.37 | divider.margin |
+| Divider self-oscillation, inputs at rest (GHz) |  | 4.42 | 3.96 | 4.92 | divider.self_osc_ghz |
 
 The loop holds the amplitude at 0.43 to 0.46 VDD over every code, the sensor range and
 TEST mode. Leaving TEST, a short EN low, power-up and code changes each have their own run,
