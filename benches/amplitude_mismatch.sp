@@ -10,7 +10,8 @@ option numdgt=8
 
 * RUN LENGTH
 * As in the bank bench, the loop settles by about 40 ns at slow, code 15, and the last 21 ns are kept.
-* At 24 ps the ten samples read within 0.7 mV of their 16 ps amplitudes.
+* At 24 ps with the truncation control of parts.inc the ten samples read within 0.5 mV of their
+* 16 ps amplitudes.
 save v(tankp) v(tankn)
 tran 24p 55n 34n 24p
 wrdata mismatch.txt v(tankp) v(tankn)

@@ -10,9 +10,10 @@ option numdgt=8
 
 * RUN LENGTH
 * The extractor corrects each frequency for the trapezoidal step, and corrected runs at 16 ps and
-* 8 ps agree within 0.004% at codes 0 to 15. At 24 ps, fast (the largest correction), every corrected
-* frequency read within 0.004% of 16 ps, the worst DNL 0.0043 against 0.0040 LSB, every amplitude
-* within 1.2 mV and the varactor peak within 0.1 mV, for two thirds of the time. The loop settles by
+* 8 ps agree within 0.004% at codes 0 to 15. At 24 ps with the truncation control of parts.inc, fast
+* (the largest correction), every corrected frequency read within 0.007% of 16 ps, the worst DNL
+* 0.0062 against 0.0040 LSB, every amplitude within 1.3 mV and the varactor peak within 0.4 mV.
+* The loop settles by
 * about 45 ns at slow, code 15, 200 fF, where a 45 ns run reads 467.3 mV against 469.1 mV at 55 ns
 * and the frequency within 0.003%. The other runs settle sooner.
 set tstep = 24p

@@ -9,8 +9,8 @@ set wr_vecnames
 option numdgt=8
 
 * STEP
-* Both frequencies are corrected for the trapezoidal step by the extractor. At 24 ps, fast, the drift
-* read 0.0998% against 0.1006% at 16 ps.
+* Both frequencies are corrected for the trapezoidal step by the extractor. At 24 ps with the
+* truncation control of parts.inc, fast, the drift read 0.0987% against 0.1006% at 16 ps.
 option temp=-20
 save v(tankp) v(tankn)
 tran 24p 45n 24n 24p

@@ -22,8 +22,8 @@ set nets = ( v(tankp) v(tankn) v(en)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 save $nets v(xdut.xamplitude.release) v(xdut.xamplitude.delay) v(xdut.control)
 * STEP
-* At 24 ps, fast, the peak ratio read 1.1099 against 1.1088 at 16 ps, the restart t90 4.45 against
-* 4.43 ns and the varactor peak the same to 0.1 mV.
+* At 24 ps with the truncation control of parts.inc, fast, the peak ratio read 1.1121 against 1.1088
+* at 16 ps, the restart t90 4.59 against 4.43 ns and the varactor peak 1.5573 against 1.5577 V.
 tran 24p 120n 0 24p
 wrdata enable.txt $nets
 wrdata enable_loop.txt v(xdut.xamplitude.release) v(xdut.xamplitude.delay) v(xdut.control)

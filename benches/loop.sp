@@ -11,6 +11,10 @@ sstep tankp stepside mark 0 loadswitch
 rstep stepside tankn {rstep}
 .model loadswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* TRUNCATION CONTROL
+* ngspice's default trtol=7 in place of the bench parts' 20 (see STEP below).
+.options trtol=7
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +32,9 @@ set nets = ( v(tankp) v(tankn) v(mark) v(test)
 * The loop's figures are amplitudes and voltages, which read the same at 16 ps as at 8 ps
 * (532.3 against 532.4 mV at tt, code 7), at two thirds of the time. Its frequencies read 0.3 to 0.4% low.
 * The overshoot, a difference of two amplitudes, moves with the step: at fast it read 3.67% at 8 ps,
-* 4.91% at 16 ps and 6.26% at 24 ps, so the 16 ps figure reads high and the loop stays at 16 ps.
+* 4.91% at 16 ps and 6.26% at 24 ps, and 9.92% at 16 ps with the looser truncation control of the
+* other benches (trtol=20), so the loop keeps ngspice's default trtol=7 and 16 ps, where its figure
+* reads high.
 
 * CODE 0, THEN TEST RISES
 * TEST at SCODE 0 takes the most current. Every edge is followed by 100 ns or more, and the

@@ -71,4 +71,9 @@ cdivout divout 0 20f
 
 * Trapezoidal integration keeps the tank's phase: at 8 ps it reads the frequency as gear does at 4 ps, in half the time.
 * KLU gives the same waveforms as the default solver to eleven digits in 15% less time (tt, code 7, 40 ns).
-.options method=trap reltol=1e-4 klu
+* Newton's tolerance stays at reltol=1e-4, under which no cell stalls. The truncation-error control
+* with trtol=20 is still 3.5 times tighter than ngspice's defaults (trtol=7 with reltol=1e-3), and it
+* lets the deck's maximum step bind: the tran bench at 24 ps, tt, took 1289 steps and 29.2 CPU-s
+* with trtol=7 against 881 steps and 21.2 s with trtol=20 for 45 ns, and read the frequency within
+* 0.007% and the amplitude within 0.4 mV.
+.options method=trap reltol=1e-4 trtol=20 klu

@@ -40,8 +40,8 @@ set nets = ( v(tankp) v(tankn) v(en) v(vdd) v(xdut.hbias) v(xdut.xamplitude.mid)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 save $nets v(xdut.xamplitude.integ) v(xdut.xamplitude.release) v(xdut.control)
 * STEP
-* At 24 ps, fast, t90 read 12.68 against 12.63 ns at 16 ps, and the amplitude and the set point's
-* error the same to 0.1%.
+* At 24 ps with the truncation control of parts.inc, fast, t90 read 12.71 against 12.63 ns at
+* 16 ps, and the amplitude and the set point's error the same to 0.2%.
 tran 24p 150n 0 24p
 wrdata powerup.txt $nets
 wrdata powerup_loop.txt v(xdut.xamplitude.integ) v(xdut.xamplitude.release) v(xdut.control)

@@ -9,7 +9,8 @@ option numdgt=8
 
 * SENSOR STEP AT CODE 7
 * Both frequencies are corrected for the trapezoidal step by the extractor, so the shift reads alike
-* at 8 and 16 ps, and at 24 ps, fast, 58.89 against 58.92 MHz at 16 ps. Code 7 settles sooner than the bank's slowest run, so 45 ns runs are read at their ends.
+* at 8 and 16 ps, and at 24 ps with the truncation control of parts.inc, fast, 58.93 against
+* 58.92 MHz at 16 ps. Code 7 settles sooner than the bank's slowest run, so 45 ns runs are read at their ends.
 foreach sensor 100f 200f
   alterparam code = 7
   alterparam csens = $sensor

@@ -14,8 +14,9 @@ set nets = ( v(tankp) v(tankn)
 + v(xdut.xcore.xb3_5.channelp) v(xdut.xcore.xb3_5.channeln) v(xdut.xcore.xb3_6.channelp) v(xdut.xcore.xb3_6.channeln) v(xdut.xcore.xb3_7.channelp) v(xdut.xcore.xb3_7.channeln) v(xdut.xcore.xb3_8.channelp) v(xdut.xcore.xb3_8.channeln) )
 
 * RUN LENGTH
-* Amplitudes and times read the same at a 16 ps step as at 8 ps. At 24 ps, fast, t90 read 10.62
-* against 10.56 ns at 16 ps and the varactor peak the same to 0.1 mV. The varactor peak is fitted
+* Amplitudes and times read the same at a 16 ps step as at 8 ps. At 24 ps with the truncation
+* control of parts.inc, fast, t90 read 10.67 against 10.56 ns at 16 ps and the varactor peak
+* 1.5573 against 1.5577 V. The varactor peak is fitted
 * between samples by the extractor.
 foreach code 0 15
   foreach sensor 100f 200f

@@ -20,9 +20,9 @@ set nets = ( v(tankp) v(tankn) v(divout) v(test) v(xdut.xsense.refa) v(xdut.xsen
 * 20 ns before the edge. The run goes on for 120 ns after the edge.
 * CODE equals SCODE, so only the sense block changes mode. A TEST exit with CODE different from
 * SCODE is a code change, whose settling the code-change runs (make codestep) record.
-* The amplitudes and voltages read the same at 16 ps as at 8 ps. At 24 ps, fast, every amplitude read
-* within 0.5 mV of 16 ps, the DIVOUT periods within 0.004 tank periods, the reference channel within
-* 2.5 mV and the varactor peak within 0.3 mV.
+* The amplitudes and voltages read the same at 16 ps as at 8 ps. At 24 ps with the truncation control
+* of parts.inc, fast, every amplitude read within 0.6 mV of 16 ps, the DIVOUT periods within 0.003
+* tank periods, the varactor peak within 1 mV, and the reference channel -0.158 against -0.176 V.
 foreach code 0 15
   foreach sensor 0 200f
     alterparam code = $code

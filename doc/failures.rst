@@ -442,11 +442,14 @@ CI time on the three extractions
 
 - With the sense block and the divider drawn, the clean-clone CI of commit 394c1ab ended
   SIGNOFF PASS but took 30.9 minutes on 8 cores and 185.5 CPU-minutes, against aims of 30
-  and 150. The extractions add capacitors (2993 in the three blocks), the tran bench at tt
-  took 42.5 CPU-s against 37.7 s with the core alone drawn, and every whole-circuit run
-  keeps to its maximum step, so CPU time follows step and length. Three changes, none to
-  a circuit or a limit: the extraction's parallel capacitors between one pair of nets are
-  merged into one (661 remain; tran at tt 38.2 s, the same figures), the benches whose
-  figures read alike at 24 ps run there (doc/step_study.rst, section "A 24 ps step on the
-  three extractions"), and the kit's DRC of the routed sequencer runs its tables in one
-  process (528 CPU-s against 854 s, the same result).
+  and 150. The extractions add capacitors (2993 in the three blocks), and the tran bench at
+  tt took 42.5 CPU-s against 37.7 s with the core alone drawn. Commit 0b48939 merged the
+  extraction's parallel capacitors between one pair of nets into one (661 remain; tran at
+  tt 38.2 s against 42.5 s, the same figures), ran the kit's DRC of the routed sequencer
+  in one process (528 CPU-s against 854 s, the same result) and raised the maximum step of
+  most benches from 16 to 24 ps. Its clean-clone CI took 29.9 minutes and 159.6
+  CPU-minutes: the truncation-error control under reltol=1e-4 held the steps near 15 ps,
+  so the larger maximum step saved little. The bench parts now set trtol=20, under which
+  the 24 ps maximum step binds; the loop keeps 16 ps and trtol=7, because its overshoot
+  moves with the step (doc/step_study.rst, section "A 24 ps step on the three
+  extractions"). No circuit or limit changed.

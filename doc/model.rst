@@ -142,8 +142,9 @@ uncorrected reading (``err_uncorrected_pct``). The figures of this paragraph com
 runs at 8 ps with the core alone drawn. At 16 ps, where the correction is about four
 times larger, the slow corner gave err_pct 0.421% against 0.414% at 8 ps, for 214 CPU-s of the bench against 326 s
 (``signoff sim signoff/tultank.toml model --corner slow``, with every block as committed
-then), so the deck ran at 16 ps. On the three extractions, at fast, 24 ps gave err_pct
-0.190% against 0.189% at 16 ps (doc/step_study.rst), and the deck now runs at 24 ps.
+then), so the deck ran at 16 ps. On the three extractions, at fast, 24 ps with the looser
+truncation control of the bench parts (trtol=20) gave err_pct 0.186% against 0.189% at
+16 ps (doc/step_study.rst), and the deck now runs at 24 ps.
 
 .. list-table:: Agreement and the figures behind it, the three extractions, from the clean-clone ``.ci/run`` of commit 394c1ab (``signoff sim signoff/tultank.toml model --corner CORNER`` reruns one)
    :header-rows: 1

@@ -185,8 +185,8 @@ bench prints is the one at a vanishing step. The same four runs, corrected, agre
 The corrected step DNL reads 0.00034 LSB at 8 ps and 0.00022 LSB at 16 ps. The model's
 transistor runs showed the same agreement between 4 and 8 ps (doc/model.rst). The bank,
 sense, drift and step78 benches and the model's transistor runs therefore ran at 16 ps,
-and the tran bench at 8 ps; all but the loop bench now run at 24 ps (section "A 24 ps
-step on the three extractions"). DIVOUT is timed against the simulated tank, so the divider
+and the tran bench at 8 ps; they now run at 24 ps with a looser truncation control
+(section "A 24 ps step on the three extractions"). DIVOUT is timed against the simulated tank, so the divider
 ratio and the DIVOUT periods use the uncorrected frequency. The correction assumes the
 trapezoidal rule, which every transient bench uses.
 
@@ -194,15 +194,21 @@ A 24 ps step on the three extractions
 -------------------------------------
 
 With the sense block and the divider drawn, the clean-clone CI of commit 394c1ab took
-185.5 CPU-minutes against an aim of 150, and the runs of every bench kept to their maximum
-step (a 45 ns bank run at 16 ps wrote 1438 points where 1312 steps span its window). The
-benches whose figures are corrected frequencies, amplitudes, times and voltages were run
-once more at 24 ps, at fast, where the tank is fastest and the step matters most, and
-compared with their 16 ps figures of that CI run (`signoff sim`, one bench at a time, on
-the three extractions with their parallel capacitors merged; step78 and
-amplitude_mismatch with all their samples).
+185.5 CPU-minutes against an aim of 150. Raising the benches' maximum step from 16 to
+24 ps alone (commit 0b48939) saved little: its clean-clone CI took 159.6 CPU-minutes,
+because ngspice's truncation-error control, under reltol=1e-4, already held the steps near
+15 ps (a 45 ns bank run wrote 1438 points over its 21 ns window at 16 ps and 1460 at
+24 ps). The bench parts (benches/parts.inc) now set trtol=20, which keeps the control 3.5
+times tighter than ngspice's defaults and lets the maximum step bind: the tran deck at
+24 ps, tt, took 1289 steps and 29.2 CPU-s with trtol=7 against 881 steps and 21.2 s with
+trtol=20, and read the frequency within 0.007% and the amplitude within 0.4 mV.
 
-.. list-table:: 24 ps against 16 ps, fast unless named
+Every bench was then run once at 24 ps with trtol=20, at fast, where the tank is fastest
+and the step matters most (step78 at tt and amplitude_mismatch at slow with all their
+samples, `signoff sim`, one bench at a time), and compared with the 16 ps figures of the
+clean-clone CI of commit 394c1ab (trtol=7).
+
+.. list-table:: 24 ps with trtol=20 against 16 ps with trtol=7, fast unless named
    :header-rows: 1
 
    * - Bench
@@ -212,61 +218,64 @@ amplitude_mismatch with all their samples).
    * - bank
      - corrected frequency, codes 0 to 15, worst change
      -
-     - within 0.004%
+     - within 0.007%
    * - bank
      - worst step DNL (LSB)
      - 0.0040
-     - 0.0043
+     - 0.0062
    * - bank
      - smallest amplitude (mV), varactor peak (V)
      - 586.6, 1.5052
-     - 585.4, 1.5052
+     - 586.6, 1.5056
    * - testexit
      - lowest amplitude (mV), DIVOUT periods (tank periods)
      - 580.9, 7.684 to 8.149
-     - 580.4, 7.684 to 8.145
+     - 580.7, 7.683 to 8.146
    * - testexit
      - reference channel (V), varactor peak (V)
-     - -0.1764, 1.5346
-     - -0.1739, 1.5349
+     - -0.176, 1.5346
+     - -0.158, 1.5355
    * - startup
      - t90 (ns), varactor peak (V)
      - 10.56, 1.5577
-     - 10.62, 1.5577
+     - 10.67, 1.5573
    * - enable
      - peak ratio, restart t90 (ns)
      - 1.1088, 4.43
-     - 1.1099, 4.45
+     - 1.1121, 4.59
    * - powerup
      - t90 (ns)
      - 12.63
-     - 12.68
+     - 12.71
    * - sense
      - shift (MHz)
      - 58.92
-     - 58.89
+     - 58.93
    * - drift
      - drift (%)
      - 0.1006
-     - 0.0998
+     - 0.0987
    * - step78 (tt, 20 samples)
      - DNL range (LSB)
      - -0.0035 to 0.0065
-     - -0.0039 to 0.0070
+     - -0.0032 to 0.0072
    * - amplitude_mismatch (slow, 10 samples)
      - lowest amplitude (mV)
      - 445.3
-     - 445.1
+     - 445.6
    * - model
-     - err_pct (%), corrected code 0 frequency (GHz)
-     - 0.189, 2.92604
-     - 0.190, 2.92600
-   * - loop
+     - err_pct (%), corrected code 0 frequency (GHz), CPU of the bench (s)
+     - 0.189, 2.92604, 371
+     - 0.186, 2.92588, 232
+   * - loop (right: 16 ps with trtol=20)
      - overshoot (%), c0 in, c0 out, c15 in, c15 out
      - 4.34, 4.91, 1.50, 2.77
-     - 4.63, 5.51, 1.42, 6.26
+     - 5.59, 9.92, 0.94, 3.43
 
-These benches now run at 24 ps, all but the loop. The loop's overshoot is the difference
-of two amplitudes a few percent apart and moved by up to 3.5 points; at 8 ps it read 2.50,
-3.67, 1.20 and 1.80%, so the 16 ps figure that the loop bench keeps reads high by up to
-1.2 points (fast). The tran bench stays at 8 ps.
+These benches now run at 24 ps with trtol=20, all but the loop and the tran bench. The
+loop's overshoot is the difference of two amplitudes a few percent apart and follows the
+step: with trtol=7 it read 2.50, 3.67, 1.20 and 1.80% at 8 ps and 4.34, 4.91, 1.50 and
+2.77% at 16 ps, and at 24 ps 4.63, 5.51, 1.42 and 6.26%. The loop bench therefore keeps
+16 ps and trtol=7, where its figure reads high by up to 1.2 points against 8 ps. The tran
+bench stays at 8 ps, where the maximum step binds either way (its figures at fast were the
+same to six digits).

@@ -14,9 +14,9 @@ option numdgt=8
 * RUN LENGTH
 * The extractor reads the last 20 periods and refuses them unless settled. With the model's kick the
 * slowest case (slow, code 15) passes from 22 ns, so 26 ns leaves 4 ns of margin. The model corrects
-* each run for its trapezoidal steps, which brings 16 ps within 0.004% of 8 ps. At 24 ps, fast, the
-* corrected frequencies of codes 0 and 15 moved by 0.002% from 16 ps, and the agreement read 0.190%
-* against 0.189%.
+* each run for its trapezoidal steps, which brings 16 ps within 0.004% of 8 ps. At 24 ps with the
+* truncation control of parts.inc, fast, the corrected frequencies of codes 0 and 15 moved by 0.006%
+* from 16 ps, and the agreement read 0.186% against 0.189%.
 save v(tankp) v(tankn) v(xdut.xamplitude.integ)
 tran 24p 26n 15n 24p
 wrdata whole.txt v(tankp) v(tankn) v(xdut.xamplitude.integ)
