@@ -91,7 +91,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the `signoff run signoff/tultank.toml` of a clean-clone
-`.ci/run` of commit 394c1ab, with the core, the sense block and the divider simulated from
+`.ci/run` of commit a5b7721, with the core, the sense block and the divider simulated from
 their extracted layouts (capacitance extractions) and the head, amplitude loop and bias
 from their schematics. Every tank frequency is corrected for the trapezoidal
 time step (doc/step_study.rst). Minimum and maximum are
@@ -112,7 +112,7 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - Run (figure)
    * - Tank frequency, code 0 (GHz)
      - 2.815
-     - 2.869
+     - 2.868
      - 2.925
      - at least 2.60
      - bank.f_code0_ghz
@@ -135,9 +135,9 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      -
      - bank.f_open_ghz
    * - Worst step DNL, codes 0 to 15 (LSB)
-     - 0.0039
-     - 0.0039
-     - 0.0040
+     - 0.0041
+     - 0.0041
+     - 0.0062
      - at most 0.5
      - bank.dnl_worst_lsb
    * - Shift from 100 to 200 fF at code 7 (MHz)
@@ -147,7 +147,7 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - at least 45
      - sense.shift_mhz
    * - Differential peak amplitude, every code, 0 to 200 fF and TEST mode, lowest (mV)
-     - 465
+     - 466
      - 527
      - 587
      - at least 400
@@ -159,39 +159,39 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      -
      - bank.amp_max_mv
    * - Largest varactor terminal-pair voltage, bank (V)
-     - 1.253
+     - 1.254
      - 1.374
-     - 1.505
+     - 1.506
      - at most 1.6
      - bank.varactor_peak_v
    * - Largest varactor terminal-pair voltage, start-up (V)
      - 1.263
      - 1.418
-     - 1.558
+     - 1.557
      - at most 1.6
      - startup.varactor_peak_v
    * - Enable to 90% amplitude (ns)
-     - 10.6
-     - 14.5
-     - 23.3
+     - 10.7
+     - 14.6
+     - 23.4
      - at most 50
      - startup.t90_ns
    * - Amplitude loop overshoot after a load step (%)
      - 2.50
      - 3.17
-     - 4.91
+     - 4.92
      - at most 20
      - loop.overshoot_pct
    * - Lowest amplitude after TEST rises and the load steps (mV)
      - 198
-     - 249
+     - 250
      - 366
      -
      - loop.amp_min_edges_mv
    * - Highest amplitude after TEST rises and the load steps (mV)
      - 576
      - 576
-     - 609
+     - 610
      -
      - loop.amp_max_edges_mv
    * - Largest varactor terminal-pair voltage, loop bench (V)
@@ -202,7 +202,7 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - loop.varactor_peak_v
    * - Lowest amplitude from 50 ns after TEST falls (mV)
      - 468
-     - 524
+     - 523
      - 581
      - at least 400
      - testexit.amp_min_mv
@@ -214,50 +214,50 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - testexit.divout_period_min
    * - Longest DIVOUT period through the TEST fall (tank periods)
      - 8.15
-     - 8.22
+     - 8.21
      - 8.25
      - at most 8.5
      - testexit.divout_period_max
    * - Lowest reference switch channel after TEST falls (V)
-     - -0.218
-     - -0.182
-     - -0.176
+     - -0.219
+     - -0.180
+     - -0.158
      - at least -0.3
      - testexit.ref_channel_min_v
    * - Largest varactor terminal-pair voltage, TEST exit (V)
-     - 1.265
+     - 1.266
      - 1.386
-     - 1.535
+     - 1.536
      - at most 1.6
      - testexit.varactor_peak_v
    * - Peak after 5 ns of EN low, over the settled amplitude
-     - 1.101
-     - 1.143
-     - 1.143
+     - 1.100
+     - 1.146
+     - 1.146
      - at most 1.2
      - enable.peak_ratio
    * - Largest varactor terminal-pair voltage, EN low and restart (V)
      - 1.263
      - 1.418
-     - 1.558
+     - 1.557
      - at most 1.6
      - enable.varactor_peak_v
    * - Tank over DIVOUT frequency, lowest
-     - 7.99967
-     - 7.99985
-     - 7.99992
+     - 7.99948
+     - 7.99948
+     - 7.99971
      - at least 7.99
      - bank.ratio_min
    * - Tank over DIVOUT frequency, highest
-     - 7.99998
-     - 7.99998
-     - 8.00079
+     - 8.00020
+     - 8.00020
+     - 8.00081
      - at most 8.01
      - bank.ratio_max
    * - DIVOUT, code 0, no sensor (MHz)
-     - 362.4
+     - 362.3
      - 369.7
-     - 377.4
+     - 377.3
      -
      - bank.divout_max_mhz
    * - Supply current, code 7 (mA)
@@ -273,14 +273,14 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      - at most 12 at tt
      - tran.power_mw
    * - Frequency drift from -20 to 85 C, code 7 (%)
-     - 0.054
-     - 0.062
-     - 0.101
+     - 0.053
+     - 0.063
+     - 0.099
      - at most 2 (stretch)
      - drift.drift_pct
    * - DC across the electrode, SENSP against SENSN, code 7 (mV)
-     - -407
-     - -317
+     - -408
+     - -314
      - -243
      -
      - sense.electrode_dc_mv
@@ -297,27 +297,27 @@ The sensor is 100 fF unless a row says otherwise. `signoff sim signoff/tultank.t
      -
      - bank.f_t15_ghz
    * - Model error against the transistors, codes 0 to 15 (%)
-     - 0.189
-     - 0.212
-     - 0.228
+     - 0.186
+     - 0.206
+     - 0.219
      - at most 1
      - model.err_pct
    * - Step 7 to 8 under mismatch, 20 samples at tt (LSB)
-     - -0.0035
+     - -0.0032
      -
-     - 0.0065
+     - 0.0072
      - -0.5 to 0.5
      - step78.dnl_lsb
    * - Amplitude at slow, code 15, 200 fF, 10 mismatch samples (mV)
-     - 445.3
+     - 445.6
      -
-     - 486.9
+     - 487.0
      - at least 400
      - amplitude_mismatch.amp_mv
    * - Power-up, 90% amplitude from EN 30 ns after the supply (ns)
-     - 12.6
+     - 12.7
      -
-     - 36.3
+     - 36.7
      - at most 50
      - powerup.t90_ns
 
@@ -427,16 +427,16 @@ bc330e8, with the core alone drawn.
 
 - Power-up. EN must stay low until 30 ns after VDD has reached its rated range. The
   powerup bench ramps VDD, the IREF source and the logic inputs from 0 V in 5 ns and raises
-  EN 30 ns later; the tank then reaches 90% of its amplitude in 36.3 ns at slow and
-  12.6 ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
+  EN 30 ns later; the tank then reaches 90% of its amplitude in 36.7 ns at slow and
+  12.7 ns at fast (code 15, 200 fF, powerup.t90_ns, against 50 ns). A fast start in
   the bias shorts the head's gate filter until the head carries its current, and the set
   point's holds are split between VDD and VSS, so both follow the ramp. EN tied to VDD is
   not a supported power-up. DIVOUT's frequency is final once the bank's bias has settled,
   as after a code change (below).
 - EN low while running. EN low clears the loop's release latch and timer at once, so a
   restart is held like a first start. After 5 ns of EN low the envelope peaks at
-  1.143 times its settled value at worst (enable.peak_ratio, against 1.2), with every
-  varactor pair at 1.558 V or less. After 20 and 300 ns of EN low at fast, code 0 with
+  1.146 times its settled value at worst (enable.peak_ratio, against 1.2), with every
+  varactor pair at 1.557 V or less. After 20 and 300 ns of EN low at fast, code 0 with
   no sensor, the peaks are 1.200 and 1.224 times, the latter being the first start-up's
   own overshoot there (733.9 against 599.5 mV), and the tank reaches 90% within 4.3 ns
   (copies of the enable deck).
@@ -447,7 +447,7 @@ bc330e8, with the core alone drawn.
   reference switch opens over a few tank cycles with its channels held off the junctions.
   From 50 ns after the fall the amplitude stays at 468 mV or more
   (testexit.amp_min_mv), every DIVOUT period lies within 7.68 to 8.25 tank periods,
-  so no cycle is lost or added, and the reference channels stay at -0.218 V or above.
+  so no cycle is lost or added, and the reference channels stay at -0.219 V or above.
 - Code change. The bank's units switch through their rhigh strings. A one-LSB change
   (7 to 8) settles to within 0.1 LSB in 577 ns at slow and 345 ns at fast, and a change
   from 0 to 15 or back within 789 ns at slow and 403 ns at fast, all inside the sequencer's
@@ -522,10 +522,13 @@ the project's LU.b and wide-metal measurement (`make rules`).
 Plots
 -----
 
-The plots are generated by doc/plots.py from the sign-off run above and the code-change
-runs (`python3 doc/plots.py build/signoff/tultank --model --codestep
-build/signoff/codestep`, where --model runs the model's block benches for the shift plot),
-and the layout pictures by doc/layout_pictures.py.
+The plots are generated by doc/plots.py (`python3 doc/plots.py build/signoff/tultank
+--model --codestep build/signoff/codestep`, where --model runs the model's block benches
+for the shift plot), and the layout pictures by doc/layout_pictures.py. The frequency,
+step DNL and start-up plots come from the sign-off run above (commit a5b7721, three
+extractions). The sensor-shift plot (model, block benches on the extracted core) and the
+code-change plot (extracted core, the other blocks from their schematics) come from the
+runs of commit 1be6a3d and were not remade.
 
 .. image:: frequency_code.png
 

@@ -146,7 +146,7 @@ then), so the deck ran at 16 ps. On the three extractions, at fast, 24 ps with t
 truncation control of the bench parts (trtol=20) gave err_pct 0.186% against 0.189% at
 16 ps (doc/step_study.rst), and the deck now runs at 24 ps.
 
-.. list-table:: Agreement and the figures behind it, the three extractions, from the clean-clone ``.ci/run`` of commit 394c1ab (``signoff sim signoff/tultank.toml model --corner CORNER`` reruns one)
+.. list-table:: Agreement and the figures behind it, the three extractions, from the clean-clone ``.ci/run`` of commit a5b7721 (``signoff sim signoff/tultank.toml model --corner CORNER`` reruns one)
    :header-rows: 1
 
    * - Figure
@@ -154,33 +154,33 @@ truncation control of the bench parts (trtol=20) gave err_pct 0.186% against 0.1
      - slow
      - fast
    * - err_pct (%), worst of codes 0 to 15
-     - 0.212
-     - 0.228
-     - 0.189
+     - 0.206
+     - 0.219
+     - 0.186
    * - Code with the worst error, and its signed error (%)
-     - 0, -0.212
-     - 0, -0.228
-     - 2, -0.189
+     - 0, -0.206
+     - 0, -0.219
+     - 2, -0.186
    * - Signed error at code 15 (%)
-     - -0.197
-     - -0.202
-     - -0.173
+     - -0.193
+     - -0.198
+     - -0.169
    * - Worst error against the uncorrected reading (%)
-     - 0.375
-     - 0.377
-     - 0.360
+     - 1.186
+     - 1.205
+     - 1.118
    * - Code 0, transistors corrected and model (GHz)
-     - 2.86947, 2.86338
-     - 2.81619, 2.80977
-     - 2.92604, 2.92058
+     - 2.86930, 2.86338
+     - 2.81594, 2.80977
+     - 2.92588, 2.92058
    * - Code 15, transistors corrected and model (GHz)
-     - 2.23829, 2.23387
-     - 2.16149, 2.15712
-     - 2.32379, 2.31977
-   * - Step correction at 16 ps, codes 0 and 15 (%)
-     - 0.589, 0.417
-     - 0.606, 0.392
-     - 0.547, 0.435
+     - 2.23819, 2.23387
+     - 2.16140, 2.15712
+     - 2.32370, 2.31977
+   * - Step correction at 24 ps, codes 0 and 15 (%)
+     - 1.395, 0.936
+     - 1.428, 0.878
+     - 1.302, 0.983
    * - Model level and run common mode, code 0 (V)
      - 0.433, 0.439
      - 0.498, 0.515
@@ -215,23 +215,23 @@ truncation control of the bench parts (trtol=20) gave err_pct 0.186% against 0.1
      - 7.62, 270
    * - Head current at the operating point (mA)
      - 2.56
-     - 2.36
+     - 2.37
      - 2.95
    * - Noise factor (total over the tank's own noise)
      - 3.64
      - 3.57
      - 3.77
    * - CPU of the bench (s), its ngspice runs
-     - 337
-     - 329
-     - 371
+     - 216
+     - 216
+     - 240
 
 The sensor path resistance in this table is the model's own sense bench on the sense
 block's capacitance extraction, whose switches and resistors are the schematic's; the
 sense block's row (signoff/sense.toml) reads it on the extraction with its wiring
 resistance.
 
-On the three extractions the model reads low at every code and corner, by 0.19 to 0.23%.
+On the three extractions the model reads low at every code and corner, by 0.17 to 0.22%.
 With the core alone drawn and the sense block and divider as schematics with estimated
 wire loads (the clean-clone run of commit 1f38852), it read low by about 0.4% at code 0
 and 0.31% at code 15. A study made then, with the core alone drawn, shows where; it was
@@ -306,7 +306,9 @@ Records
 -------
 
 These records are too long for CI and come from the model alone. ``make model-records``
-writes them to ``build/model/records.rst``.
+writes them to ``build/model/records.rst``. The records below ran on commit 394c1ab, before
+the extraction's parallel capacitors were merged into one a net pair and before the bench
+parts' truncation control moved to trtol=20; they were not rerun after.
 
 Made by ``python -m tultank.model --records`` on the extractions build/layout/tultank_core.spice, build/layout/tultank_sense.spice, build/layout/tultank_divider.spice.
 

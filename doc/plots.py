@@ -53,7 +53,7 @@ def frequency_plot(frequencies):
     axes.axhline(2.40, color="grey", ls=":", lw=1)
     axes.set_xlabel("CODE")
     axes.set_ylabel("tank frequency (GHz)")
-    axes.set_title("bank, 100 fF sensor, extracted core", fontsize=9)
+    axes.set_title("bank, 100 fF sensor, three blocks extracted", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, "frequency_code.png")
 
@@ -67,7 +67,7 @@ def dnl_plot(frequencies):
         axes.plot(np.arange(1, 16), steps, "o-", ms=3, color=COLOURS[corner], label=corner)
     axes.set_xlabel("step to CODE")
     axes.set_ylabel("step DNL (LSB)")
-    axes.set_title("capacitance from 1/f^2, bank, extracted core", fontsize=9)
+    axes.set_title("capacitance from 1/f^2, bank, three blocks extracted", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, "step_dnl.png")
 
@@ -85,7 +85,7 @@ def startup_plot(spec):
     axes.axhline(400, color="grey", ls=":", lw=1)
     axes.set_xlabel("time from the operating point (ns), EN rises at 1 ns")
     axes.set_ylabel("differential peak (mV)")
-    axes.set_title("start-up, 100 fF sensor, extracted core", fontsize=9)
+    axes.set_title("start-up, 100 fF sensor, three blocks extracted", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     save(figure, "startup.png")
 

@@ -58,7 +58,7 @@ head, amplitude loop and bias are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 394c1ab, whose
+Every figure below comes from the clean-clone `.ci/run` of commit a5b7721, whose
 `signoff run signoff/tultank.toml` simulated every bench at every corner on the
 extractions of the three drawn blocks (`make layout`: the core, the sense block and the
 divider with its buffer, each as its capacitance extraction), with the head, amplitude
@@ -71,36 +71,36 @@ the trapezoidal time step (doc/step_study.rst). Every limit is met.
 
 | Figure | Limit | tt | slow | fast | Run (figure) |
 |---|---|---|---|---|---|
-| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.869 | 2.815 | 2.925 | bank.f_code0_ghz |
+| Code 0, 100 fF sensor (GHz) | at least 2.60 | 2.868 | 2.815 | 2.925 | bank.f_code0_ghz |
 | Code 15, 100 fF sensor (GHz) | at most 2.40 | 2.238 | 2.161 | 2.324 | bank.f_code15_ghz |
-| Worst step DNL (LSB) | at most 0.5 | 0.0039 | 0.0039 | 0.0040 | bank.dnl_worst_lsb |
-| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 527 | 465 | 587 | bank.amp_min_mv |
+| Worst step DNL (LSB) | at most 0.5 | 0.0041 | 0.0049 | 0.0062 | bank.dnl_worst_lsb |
+| Smallest amplitude over the 26 bank runs (mV, differential peak) | at least 400 | 527 | 466 | 587 | bank.amp_min_mv |
 | Largest amplitude over the 26 bank runs (mV) |  | 547 | 487 | 610 | bank.amp_max_mv |
-| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.374 | 1.253 | 1.505 | bank.varactor_peak_v |
-| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99985 | 7.99967 | 7.99992 | bank.ratio_min |
-| Divider ratio, highest of 26 runs | at most 8.01 | 7.99998 | 8.00079 | 8.00005 | bank.ratio_max |
-| DIVOUT at code 0, no sensor (MHz) |  | 369.7 | 362.4 | 377.4 | bank.divout_max_mhz |
+| Largest varactor terminal-pair voltage, bank (V) | at most 1.6 | 1.374 | 1.254 | 1.506 | bank.varactor_peak_v |
+| Divider ratio, lowest of 26 runs | at least 7.99 | 7.99948 | 7.99971 | 7.99968 | bank.ratio_min |
+| Divider ratio, highest of 26 runs | at most 8.01 | 8.00020 | 8.00081 | 8.00023 | bank.ratio_max |
+| DIVOUT at code 0, no sensor (MHz) |  | 369.7 | 362.3 | 377.3 | bank.divout_max_mhz |
 | Shift for 100 fF at code 7 (MHz) | at least 45 | 54.3 | 50.0 | 58.9 | sense.shift_mhz |
-| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -317 | -407 | -243 | sense.electrode_dc_mv |
-| Enable to 90% amplitude (ns) | at most 50 | 14.5 | 23.3 | 10.6 | startup.t90_ns |
-| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.418 | 1.263 | 1.558 | startup.varactor_peak_v |
-| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 3.17 | 2.50 | 4.91 | loop.overshoot_pct |
-| Lowest amplitude from 50 ns after TEST falls (mV) | at least 400 | 524 | 468 | 581 | testexit.amp_min_mv |
-| Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.22 | 7.82 to 8.25 | 7.68 to 8.15 | testexit.divout_period_min, divout_period_max |
-| Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.182 | -0.218 | -0.176 | testexit.ref_channel_min_v |
-| Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.265 | 1.535 | testexit.varactor_peak_v |
-| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.143 | 1.101 | 1.109 | enable.peak_ratio |
-| Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.418 | 1.263 | 1.558 | enable.varactor_peak_v |
+| DC across the electrode, code 7 (mV, SENSP against SENSN) |  | -314 | -408 | -243 | sense.electrode_dc_mv |
+| Enable to 90% amplitude (ns) | at most 50 | 14.6 | 23.4 | 10.7 | startup.t90_ns |
+| Largest varactor terminal-pair voltage in start-up (V) | at most 1.6 | 1.418 | 1.263 | 1.557 | startup.varactor_peak_v |
+| Loop overshoot after a load step, codes 0 and 15 (%) | at most 20 | 3.17 | 2.50 | 4.92 | loop.overshoot_pct |
+| Lowest amplitude from 50 ns after TEST falls (mV) | at least 400 | 523 | 468 | 581 | testexit.amp_min_mv |
+| Shortest and longest DIVOUT period through the TEST fall (tank periods) | 7.5 to 8.5 | 7.76 to 8.21 | 7.82 to 8.25 | 7.68 to 8.15 | testexit.divout_period_min, divout_period_max |
+| Lowest reference switch channel after TEST falls (V) | at least -0.3 | -0.180 | -0.219 | -0.158 | testexit.ref_channel_min_v |
+| Largest varactor terminal-pair voltage, TEST exit (V) | at most 1.6 | 1.386 | 1.266 | 1.536 | testexit.varactor_peak_v |
+| Peak after 5 ns of EN low, over the settled amplitude | at most 1.2 | 1.146 | 1.100 | 1.112 | enable.peak_ratio |
+| Largest varactor terminal-pair voltage, EN low and restart (V) | at most 1.6 | 1.418 | 1.263 | 1.557 | enable.varactor_peak_v |
 | Code 7 frequency (GHz) | 2.40 to 2.60 at tt | 2.517 | 2.446 | 2.593 | tran.f_ghz |
 | Code 7 amplitude (mV) |  | 532 | 473 | 591 | tran.amp_mv |
 | Code 7 divider ratio | 7.99 to 8.01 | 7.99993 | 7.99988 | 7.99996 | tran.ratio |
 | Supply power (mW) | at most 12 at tt | 5.56 | 4.38 | 7.16 | tran.power_mw |
-| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.062 | 0.054 | 0.101 | drift.drift_pct |
-| Model error against the transistors, codes 0 to 15 (%) | at most 1 | 0.212 | 0.228 | 0.189 | model.err_pct |
+| Drift from -20 C to 85 C at code 7 (%) | at most 2 (stretch) | 0.063 | 0.053 | 0.099 | drift.drift_pct |
+| Model error against the transistors, codes 0 to 15 (%) | at most 1 | 0.206 | 0.219 | 0.186 | model.err_pct |
 | Phase noise at 1 MHz, code 7, estimate (dBc/Hz) | at most -105 (stretch) | -118.3 | -118.4 | -117.9 | model.pn_1m_dbc |
-| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0035 to 0.0065 | | | step78.dnl_lsb |
+| Step DNL 7 to 8, 20 mismatch samples (LSB) | -0.5 to 0.5 | -0.0032 to 0.0072 | | | step78.dnl_lsb |
 | Amplitude at code 15, 200 fF, 10 mismatch samples (mV) | at least 400 | | 445 (lowest) | | amplitude_mismatch.amp_mv |
-| Power-up, EN 30 ns after a 5 ns supply ramp, to 90% amplitude (ns) | at most 50 | | 36.3 | 12.6 | powerup.t90_ns |
+| Power-up, EN 30 ns after a 5 ns supply ramp, to 90% amplitude (ns) | at most 50 | | 36.7 | 12.7 | powerup.t90_ns |
 | Sensor path series resistance at 2.5 GHz, TANKP to SENSP, TEST low (ohm) | at most 20 | 7.73 | 10.25 | 7.18 | sense_block.r_series_ohm (signoff/sense.toml) |
 | Divider: highest input frequency divided by 8 at the tank's smallest amplitude (GHz) |  | 6.85 | 6.29 | 7.16 | divider.fmax_ghz (signoff/divider.toml) |
 | Divider margin over the highest tank frequency | at least 1.2 | 2.31 | 2.17 | 2.37 | divider.margin |
@@ -148,7 +148,7 @@ core of an 8-core machine.
 | Command | What it does | Time |
 |---|---|---|
 | `make tran CORNER=slow CODE=7 CSENS=100f` | Whole circuit at one code and sensor (SCODE and TEST too): frequency, amplitude, divider ratio, current and power | 1 min |
-| `make bank CORNER=tt` | Codes 0 to 15 from their own operating points, the sensor range at codes 0, 7, 8 and 15, and TEST mode at SCODE 0 and 15: frequencies, step DNL, amplitude, varactor voltage, divider ratio and DIVOUT's highest frequency | 7 min |
+| `make bank CORNER=tt` | Codes 0 to 15 from their own operating points, the sensor range at codes 0, 7, 8 and 15, and TEST mode at SCODE 0 and 15: frequencies, step DNL, amplitude, varactor voltage, divider ratio and DIVOUT's highest frequency | 6 min |
 | `make loop CORNER=fast` | Load steps with the loop closed at codes 0 and 15, and TEST rising: overshoot, amplitude after the edges, varactor voltage | 3 min |
 | `make testexit CORNER=slow` | TEST falling after a settled self-test at codes 0 and 15 with 0 and 200 fF: amplitude, DIVOUT periods, reference channel, varactor voltage | 5 min |
 | `make enable CORNER=fast` | EN low for 5 ns while running at code 0 with no sensor: restart peak and varactor voltage | 1.5 min |
@@ -169,10 +169,10 @@ core of an 8-core machine.
 | `signoff run signoff/sense.toml`, `signoff run signoff/divider.toml` | A drawn block on its own: DRC, LVS, extraction and its row (the sensor path's series resistance; the divider's input sensitivity at every corner) | 10 s, 1 min |
 | `make testmode` | The sequencer's cocotb testbench on Icarus around the model's TEST-mode frequencies: failures and codes checked | 1 min |
 | `make reset` | The sequencer's reset test in Icarus: outputs unknown after reset | seconds |
-| `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block | 11 min |
+| `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners, with the kit's DRC of the routed block | 16 min |
 | `make pytest` | Tests of the frequency extractor, the input checks, the model, the sequencer's arithmetic, the rule measurement and the netlist repair | 40 s |
 | `make cases` | Rewrites the extractor's test waveforms in `tests/cases` | seconds |
-| `make test` | The CI command: tests, rule measurement, `signoff run` of the core and of tultank, then the pending list | 22 min |
+| `make test` | The CI command: tests, rule measurement, `signoff run` of the core, the sense block, the divider and tultank, then the pending list | 27 min |
 | `python3 doc/plots.py build/signoff/tultank --codestep build/signoff/codestep` | Rewrites the datasheet's plots from a finished sign-off run and the code-change runs | seconds |
 
 `signoff sim signoff/tultank.toml BENCH --corner CORNER` reruns any bench of the sign-off.
@@ -196,19 +196,21 @@ not a sign-off.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 1f38852 with an empty HOME took 22.0 minutes of wall
-time on an 8-core machine and 130.2 CPU-minutes (7738 s user and 71 s system, from
+The clean-clone `.ci/run` of commit a5b7721 with an empty HOME took 26.6 minutes of wall
+time on an 8-core machine and 125.1 CPU-minutes (7452 s user and 54 s system, from
 `/usr/bin/time`), against the aims of 30 minutes on 8 cores and 150 CPU-minutes, and ended
-SIGNOFF PASS for both configurations. No 2-core machine was tried; there the CPU time would set the wall time
-at about 65 minutes. The clean-clone runs of commit 1be6a3d (documents and one refactor of the extractor's
-envelope reader on the same circuit and benches) and of commit 5722443 (the EN-restart
-peak read with the fitted peak reader) took 21.4 and 22.8 minutes and 126.4 and
-133.7 CPU-minutes, and both ended SIGNOFF PASS for both configurations. The model bench counted its own 11.8 CPU-minutes over the three
-corners in that run. Single runs outside CI put the bank at about 7 CPU-minutes a corner
-(418 s at slow), the flow at about 25 (a separate `make flow`, most of it the detailed
-router and the kit's DRC of the routed block), and the 20 step78 samples at about 17 (from
-one sample's runs). The transition benches, the bank and step78 run at a 16 ps step with
-the step correction, and the whole-circuit decks use KLU.
+SIGNOFF PASS for all four configurations (core, sense, divider, tultank). No 2-core
+machine was tried; there the CPU time would set the wall time at about 63 minutes. The
+same run's bench folders put the bank at 6 to 7.5 minutes a corner, the testexit bench at
+about 5, and the flow at 15.7 minutes of wall time, of which the kit's DRC of the routed
+block took 9 (OpenROAD-flow-scripts used 15 CPU-minutes); the flow starts about 10 minutes into
+the run and ends last. The model bench counted its own 11.2 CPU-minutes over the three
+corners. The clean-clone runs of commit 394c1ab (the three extractions at a 16 ps step)
+and 0b48939 (24 ps, truncation control as before) took 30.9 and 29.9 minutes and 185.5 and
+159.6 CPU-minutes, both ending SIGNOFF PASS; doc/failures.rst (section "CI time on the three
+extractions") says what changed. Most benches run at a 24 ps maximum step with
+trtol=20 and the step correction, the loop bench at 16 ps with trtol=7 and the tran and
+cosim benches at 8 ps, and the whole-circuit decks use KLU.
 
 ## Ports
 
