@@ -58,3 +58,10 @@ def test_inner_nets_take_hierarchical_names():
     text, _, _ = extracted.mend(NETLIST, ["xu_1"])
     assert "X4 xu_1.c a cap_cmim" in text
     assert "xu_1_c" not in text
+
+
+def test_a_coupling_in_parts_is_judged_whole():
+    netlist = NETLIST.replace("Cw1 a g 2e-16", "Cw1 a g 3e-16\nCw6 g a 3e-16")
+    caps = capacitors(extracted.mend(netlist)[0])
+    assert abs(caps[("a", "g")] - 6e-16) < 1e-22
+    assert ("g", "vss") not in caps

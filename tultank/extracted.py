@@ -67,6 +67,30 @@ def instances(schematic):
     return found
 
 
+def merge_capacitors(parts):
+    """One capacitance a net pair from (net, net, farad) parts, with small couplings taken to ground."""
+    # Magic writes a net pair's capacitance in several parallel parts (53 from S3 to VSS in tultank_core).
+    # One capacitor a pair is the same circuit, and the tran bench at tt on the three drawn blocks then took
+    # 38.2 s of CPU against 42.5 s and printed the same figures.
+    total = {}
+    for a, b, value in parts:
+        pair = tuple(sorted((a, b)))
+        if pair[0] != pair[1]:
+            total[pair] = total.get(pair, 0.0) + value
+    # A coupling under 0.5 fF between two signal nets goes to ground at both ends. There are about 700 of
+    # them in tultank_core, and the transient of the whole circuit then runs a third faster for 0.04% of
+    # frequency at code 0.
+    merged = {}
+    for pair, value in total.items():
+        if set(pair) & set(SUPPLIES) or value >= SMALL_COUPLING:
+            ends = [pair]
+        else:
+            ends = [tuple(sorted((net, SUPPLIES[0]))) for net in pair]
+        for end in ends:
+            merged[end] = merged.get(end, 0.0) + value
+    return merged
+
+
 def mend(text, hierarchy=()):
     """Return the mended netlist, the count of MOS fingers and that of the devices they make."""
     if hierarchy:
@@ -75,25 +99,11 @@ def mend(text, hierarchy=()):
         inner = re.compile(r"(?<![\w.])(" + "|".join(sorted(map(re.escape, hierarchy), key=len, reverse=True)) + r")_(?=\w)")
         text = inner.sub(r"\1.", text)
 
-    kept, groups, order, capacitance = [], {}, [], {}
+    kept, groups, order, parts = [], {}, [], []
     for line in text.splitlines():
         coupling = CAPACITOR.match(line)
         if coupling:
-            ends, value = (coupling[2], coupling[3]), number(coupling[4])
-            if not set(ends) & set(SUPPLIES) and value < SMALL_COUPLING:
-                # Couplings under 0.5 fF go to ground at both ends. There are about 700 of them in
-                # tultank_core, and the transient of the whole circuit then runs a third faster for 0.04% of
-                # frequency at code 0.
-                ends = ((ends[0], SUPPLIES[0]), (ends[1], SUPPLIES[0]))
-            else:
-                ends = (ends,)
-            # Magic writes a net pair's capacitance in several parallel parts (53 from S3 to VSS in
-            # tultank_core). One capacitor a pair is the same circuit, and the tran bench at tt on the
-            # three drawn blocks then took 38.2 s of CPU against 42.5 s and printed the same figures.
-            for pair in ends:
-                pair = tuple(sorted(pair))
-                if pair[0] != pair[1]:
-                    capacitance[pair] = capacitance.get(pair, 0.0) + value
+            parts.append((coupling[2], coupling[3], number(coupling[4])))
             continue
         match = DEVICE.match(line)
         if not match:
@@ -112,11 +122,11 @@ def mend(text, hierarchy=()):
         drain, gate, source, bulk, model, params = merge(groups[key])
         words = " ".join(f"{name}={value}" for name, value in params.items())
         devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {words}")
-    capacitors = [f"C{index} {pair[0]} {pair[1]} {value:.9g}" for index, (pair, value) in enumerate(capacitance.items())]
+    capacitors = [f"C{index} {a} {b} {value:.9g}" for index, ((a, b), value) in enumerate(merge_capacitors(parts).items())]
     end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
     lines = kept[:end] + devices + capacitors + kept[end:]
     if lines and lines[0].startswith("*"):
-        lines[0] += ", MOS fingers merged by tultank.extracted"
+        lines[0] += ", MOS fingers and parallel capacitors merged by tultank.extracted"
     fingers = sum(len(group) for group in groups.values())
     return "\n".join(lines) + "\n", fingers, len(devices)
 
