@@ -205,7 +205,10 @@ same run's bench folders put the bank at 6 to 7.5 minutes a corner, the testexit
 about 5, and the flow at 15.7 minutes of wall time, of which the kit's DRC of the routed
 block took 9 (OpenROAD-flow-scripts used 15 CPU-minutes); the flow starts about 10 minutes into
 the run and ends last. The model bench counted its own 11.2 CPU-minutes over the three
-corners. The clean-clone runs of commit 394c1ab (the three extractions at a 16 ps step)
+corners. The clean-clone run of commit d6763be (the extraction repair's capacitor merge
+rewritten, the same netlists) printed the same 688 figures, ended SIGNOFF PASS for all four
+and took 26.6 minutes and 129.4 CPU-minutes (7711 s user, 54 s system). The clean-clone
+runs of commit 394c1ab (the three extractions at a 16 ps step)
 and 0b48939 (24 ps, truncation control as before) took 30.9 and 29.9 minutes and 185.5 and
 159.6 CPU-minutes, both ending SIGNOFF PASS; doc/failures.rst (section "CI time on the three
 extractions") says what changed. Most benches run at a 24 ps maximum step with
