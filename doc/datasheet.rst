@@ -8,9 +8,12 @@ electrode's plates. A monotonic 16-code switched-varactor coarse bank with unifo
 capacitance steps centres any electrode baseline inside the counting range. A CML
 divide-by-8 and a CML-to-CMOS buffer deliver DIVOUT at f/8 for a counter. An amplitude
 loop holds the tank's swing between the amplitude floor and the varactors' safe
-operating area. In self-test, TEST swaps the electrode for an on-chip 300 fF reference,
-the bank takes SCODE, and the test-mode sequencer (tultank_seq, on sg13g2_stdcell)
-sweeps SCODE from 0 to 15 and flags any step whose capacitance is outside a window.
+operating area. A higher inductor Q is not supported, because the head's fixed part then
+drives the tank past the set point, so the amplitude rises above 0.46 VDD and the
+varactors can pass 1.6 V in start-up. In self-test, TEST swaps the electrode for an
+on-chip 300 fF reference, the bank takes SCODE, and the test-mode sequencer (tultank_seq,
+on sg13g2_stdcell) sweeps SCODE from 0 to 15 and flags any step whose capacitance is
+outside a window.
 
 The inductor (2 nH end to end, centre-tapped, Q of 10 at 2.5 GHz) and the electrode are
 off the macro. Three blocks are drawn and extracted: the core (pair, bank, drivers and
@@ -79,7 +82,7 @@ Operating conditions
    * - Reference current
      - 45 to 55 uA, from a source of 1 Mohm or more
    * - Inductor
-     - 2 nH end to end, centre-tapped, Q 10 or better at 2.5 GHz
+     - 2 nH end to end, centre-tapped, Q 10 at 2.5 GHz
    * - Electrode
      - 200 fF baseline plus 0 to 200 fF of sensor, 10 ohm in series
    * - Logic inputs

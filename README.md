@@ -26,7 +26,9 @@ control, and it is released once the detector reaches half the set point (or aft
 short timer). EN low clears the release at once, so every restart is held like a first
 start. A rectified shunt from CT pulls the tank down whenever the detector passes
 the set point, so start-up and TEST edges cannot carry the amplitude past the ceiling
-while the integrator catches up.
+while the integrator catches up. A higher inductor Q is not supported, because the head's
+fixed part then drives the tank past the set point, so the amplitude rises above 0.46 VDD
+and the varactors can pass 1.6 V in start-up.
 
 ```
           bench: 2 nH centre-tapped L, Q 10           bench: electrode 200..400 fF + 10 ohm
