@@ -214,11 +214,12 @@ run of commit 2a33dc4, whose sources differ from d6763be in documents alone, end
 PASS for all four, with the same bank amplitude, overshoot, start-up, power-up and mismatch
 amplitude figures as the table above (the others were not compared), but took 32.5 minutes
 and 149.8 CPU-minutes (8895 s user, 93 s system, from bash `time`) on an 8-core machine of
-the same kind: over the 30-minute aim and at the CPU aim. The same work thus varies by
-about 16% from one host to another, which is more than the margin that the earlier runs
-left. The clean-clone runs of commit 394c1ab (the three extractions at a 16 ps step)
-and 0b48939 (24 ps, truncation control as before) took 30.9 and 29.9 minutes and 185.5 and
-159.6 CPU-minutes, both ending SIGNOFF PASS; doc/failures.rst (section "CI time on the three
+the same kind: 2.5 minutes over the 30-minute aim and 0.2 CPU-minutes under the CPU aim.
+The same sources took 16% more CPU time in that run than in the run of d6763be, more than
+the margin that the earlier runs left; what made that run slower was not measured. The
+clean-clone runs of commit 394c1ab (the three extractions at a 16 ps step) and 0b48939
+(24 ps, truncation control as before) took 30.9 and 29.9 minutes and 185.5 and 159.6
+CPU-minutes, both ending SIGNOFF PASS; doc/failures.rst (section "CI time on the three
 extractions") says what changed. Most benches run at a 24 ps maximum step with
 trtol=20 and the step correction, the loop bench at 16 ps with trtol=7 and the tran and
 cosim benches at 8 ps, and the whole-circuit decks use KLU.
